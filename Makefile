@@ -1,0 +1,87 @@
+# Illtoc build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+ILLTOC := tclsh bin/illtoc
+XSCHEM := xschem -n -s -q -x -r --rcfile $(XSCHEMRC)
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# Stage cells: name, record, parking polarity
+STAGES := ring_stage_draft_low:tests/cases/record_draft.tcl:low \
+          ring_stage_draft_high:tests/cases/record_draft.tcl:high \
+          ring_stage_min_high:tests/cases/record_min.tcl:high \
+          ring_stage_max_low:tests/cases/record_max.tcl:low
+STAGE_CELLS := $(foreach stage,$(STAGES),$(word 1,$(subst :, ,$(stage))))
+CELLS := $(STAGE_CELLS) tspc_toggle
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+stage_record = $(word 2,$(subst :, ,$(filter $(1):%,$(STAGES))))
+stage_park = $(word 3,$(subst :, ,$(filter $(1):%,$(STAGES))))
+
+.PHONY: all views netlists layouts test check clean
+.SECONDEXPANSION:
+.SECONDARY:
+
+all: views
+
+views: netlists layouts
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+# Stage netlists from the record
+build/sizing/%.xschem.tcl: $$(call stage_record,$$*) illtoc/record.tcl
+	$(ILLTOC) xschem-vars $(call stage_record,$*) $(call stage_park,$*) $@
+
+build/xschem/%/ring_stage.spice: build/sizing/%.xschem.tcl xschem/ring_stage.sch
+	@mkdir -p $(HOME)/.xschem $(@D)
+	$(XSCHEM) --tcl "set undo_type memory; source $<" -o $(@D) xschem/ring_stage.sch > $(@D)/xschem.log 2>&1 || (cat $(@D)/xschem.log; exit 1)
+	@test -s $@ || (echo "xschem wrote no netlist for $*"; cat $(@D)/xschem.log; exit 1)
+
+$(STAGE_CELLS:%=build/netlist/%.spice): build/netlist/%.spice: build/xschem/%/ring_stage.spice illtoc/netlist.tcl
+	$(ILLTOC) subckt $< $@ $*
+
+# Fixed cells
+build/xschem/tspc_toggle/tspc_toggle.spice: xschem/tspc_toggle.sch
+	@mkdir -p $(HOME)/.xschem $(@D)
+	$(XSCHEM) --tcl "set undo_type memory" -o $(@D) $< > $(@D)/xschem.log 2>&1 || (cat $(@D)/xschem.log; exit 1)
+	@test -s $@ || (echo "xschem wrote no netlist for tspc_toggle"; cat $(@D)/xschem.log; exit 1)
+
+build/netlist/tspc_toggle.spice: build/xschem/tspc_toggle/tspc_toggle.spice illtoc/netlist.tcl
+	$(ILLTOC) subckt $< $@ tspc_toggle
+
+# Layouts
+$(STAGE_CELLS:%=build/gds/%.gds): build/gds/%.gds: $$(call stage_record,$$*) layout/ring_stage.tcl layout/columns.tcl layout/build.tcl illtoc/record.tcl
+	@mkdir -p build/magic/$*
+	cd build/magic/$* && ILLTOC_CELL=$* ILLTOC_GENERATOR=ring_stage ILLTOC_GDS=$(CURDIR)/$@ \
+	    ILLTOC_RECORD=$(CURDIR)/$(call stage_record,$*) ILLTOC_PARK=$(call stage_park,$*) \
+	    $(MAGIC) $(CURDIR)/layout/build.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
+	@grep "^layout:" build/magic/$*/magic.log
+
+build/gds/tspc_toggle.gds: layout/tspc_toggle.tcl layout/columns.tcl layout/build.tcl
+	@mkdir -p build/magic/tspc_toggle
+	cd build/magic/tspc_toggle && ILLTOC_CELL=tspc_toggle ILLTOC_GENERATOR=tspc_toggle ILLTOC_GDS=$(CURDIR)/$@ \
+	    $(MAGIC) $(CURDIR)/layout/build.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
+	@grep "^layout:" build/magic/tspc_toggle/magic.log
+
+test:
+	tclsh tests/all.tcl
+
+check: test views
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

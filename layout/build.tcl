@@ -1,0 +1,50 @@
+# Layout build entry for Magic
+#
+# Run as: magic -dnull -noconsole -rcfile KIT_MAGICRC layout/build.tcl
+# with ILLTOC_CELL, ILLTOC_GENERATOR, ILLTOC_GDS and, for a stage,
+# ILLTOC_RECORD and ILLTOC_PARK in the environment.
+
+proc build_cell {} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root illtoc record.tcl]
+    source [file join $root layout columns.tcl]
+
+    set cell $::env(ILLTOC_CELL)
+    set generator $::env(ILLTOC_GENERATOR)
+    set gds $::env(ILLTOC_GDS)
+    source [file join $root layout $generator.tcl]
+
+    drc off
+    snap internal
+    if {$generator eq "ring_stage"} {
+        set record [::illtoc::record::read $::env(ILLTOC_RECORD)]
+        set size [ring_stage $cell $record $::env(ILLTOC_PARK)]
+    } else {
+        set size [$generator $cell]
+    }
+    puts "layout: $cell is [format %.2f [dict get $size width]] um by [format %.2f [dict get $size height]] um"
+    dict for {net track} [dict get $size tracks] {
+        puts "layout: $cell track $net at y [format %.3f [lindex $track 1]] um"
+    }
+
+    # Check with Magic's own rules before the kit's deck sees it
+    load $cell
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "layout: Magic DRC finds $errors errors in $cell"
+    if {$errors > 0} {
+        drc why
+    }
+
+    file mkdir [file dirname $gds]
+    gds write $gds
+}
+
+if {[catch {build_cell} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+exit 0

@@ -1,0 +1,83 @@
+# Illtoc test suite
+#
+# Each .test file runs in its own tclsh. A failing test whose name is listed
+# as illtoc:miss:NAME in signoff/pending is reported and does not fail the
+# suite; a listed miss that passes does, so the list stays true.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+# Read the listed misses
+set misses {}
+set pending [file join $root signoff pending]
+if {![file readable $pending]} {
+    puts "tests: signoff/pending is missing"
+    exit 1
+}
+set channel [open $pending r]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^illtoc:miss:(\S+)} $line -> name]} {
+        lappend misses $name
+    }
+}
+close $channel
+
+set passed 0
+set failed 0
+set failures {}
+set broken {}
+set files [lsort [glob -nocomplain -directory $here *.test]]
+if {[llength $files] == 0} {
+    puts "tests: no test files in $here"
+    exit 1
+}
+foreach file $files {
+    set name [file tail $file]
+    puts "tests: running $name"
+    flush stdout
+    set status [catch {exec [info nameofexecutable] $file 2>@1} output]
+    set summary [regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total ok skipped bad]
+    foreach {-> test} [regexp -all -inline -line {^==== (\S+) FAILED} $output] {
+        lappend failures $test
+    }
+    if {!$summary} {
+        puts $output
+        puts "tests: $name ended without a summary"
+        lappend broken $name
+        continue
+    }
+    if {$skipped > 0} {
+        puts "tests: $name skipped $skipped tests, which counts as a failure"
+        lappend broken $name
+    }
+    incr passed $ok
+    incr failed $bad
+    if {$bad > 0} {
+        puts $output
+    }
+    puts "tests: $name: $ok passed, $bad failed"
+}
+
+# Sort failures into listed misses and real ones
+set unlisted {}
+foreach test $failures {
+    if {$test in $misses} {
+        puts "tests: $test fails and is listed as illtoc:miss:$test"
+    } else {
+        lappend unlisted $test
+    }
+}
+set stale {}
+foreach test $misses {
+    if {$test ni $failures} {
+        lappend stale $test
+    }
+}
+foreach test $stale {
+    puts "tests: illtoc:miss:$test is listed but did not fail; remove its row"
+}
+foreach test $unlisted {
+    puts "tests: $test FAILED"
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unlisted] + [llength $stale] + [llength $broken] > 0}]

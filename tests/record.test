@@ -1,0 +1,103 @@
+# Sizing record reader
+
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] illtoc]
+source [file join [file dirname $here] illtoc record.tcl]
+
+proc case {name} {
+    return [file join $::here cases record_$name.tcl]
+}
+
+proc refusal {name} {
+    catch {::illtoc::record::read [case $name]} message
+    return $message
+}
+
+# Accepted records
+test record-draft {draft record loads with its sizes} -body {
+    set record [::illtoc::record::read [case draft]]
+    list [dict get $record N] [dict get $record Wn] [dict get $record kit]
+} -result {5 1.0e-6 ihp-sg13g2}
+
+test record-min {smallest record sits exactly at the kit minima} -body {
+    set devices [::illtoc::record::devices [::illtoc::record::read [case min]]]
+    list [::illtoc::record::um [lindex [dict get $devices nsrc] 0]] \
+        [::illtoc::record::um [lindex [dict get $devices nsrc] 1]]
+} -result {0.150 0.130}
+
+test record-max {largest record gives the widest PMOS source} -body {
+    set devices [::illtoc::record::devices [::illtoc::record::read [case max]]]
+    list [::illtoc::record::um [lindex [dict get $devices psrc] 0]] \
+        [::illtoc::record::um [lindex [dict get $devices psrc] 1]]
+} -result {32.000 2.000}
+
+test record-devices {stage widths follow the record's ratios} -body {
+    set devices [::illtoc::record::devices [::illtoc::record::read [case draft]]]
+    set widths {}
+    foreach device {ninv pinv nsrc psrc nsw psw npark ppark} {
+        lappend widths $device [::illtoc::record::um [lindex [dict get $devices $device] 0]]
+    }
+    set widths
+} -result {ninv 1.000 pinv 2.000 nsrc 1.500 psrc 4.500 nsw 2.000 psw 4.000 npark 0.150 ppark 0.150}
+
+# Refused records
+test record-missing-key {a missing key is named} -body {
+    refusal missing_key
+} -match glob -result {*key Lsource is missing}
+
+test record-garbled {a garbled number is named} -body {
+    refusal garbled_number
+} -match glob -result {*key Wn: '1.0e-6x' is not a number}
+
+test record-off-grid {Wn 2 nm off the grid is refused} -body {
+    refusal off_grid
+} -match glob -result {*key Wn: 1.002e-6 m is off the 5 nm grid}
+
+test record-off-grid-width {a derived width off the grid names the key that set it} -body {
+    refusal off_grid_width
+} -match glob -result {*key Nsource: the nsrc width 1.502 um is off the 5 nm grid}
+
+test record-nokit {a kit that is not on this machine is refused} -body {
+    refusal nokit
+} -match glob -result {*key kit: 'nokit' is not a kit this tool sizes for*}
+
+test record-even {an even stage count is refused} -body {
+    refusal even_stages
+} -match glob -result {*key N: '4' is not an odd stage count*}
+
+test record-short {L 5 nm under the kit minimum is refused} -body {
+    refusal short_length
+} -match glob -result {*key L: 0.125e-6 m is below the kit minimum length}
+
+test record-narrow {a width under the kit minimum is refused} -body {
+    refusal narrow
+} -match glob -result {*key Nsource: the nsrc width 0.135 um is below the kit minimum}
+
+test record-unknown {a key that no record holds is refused} -body {
+    refusal unknown_key
+} -match glob -result {*key Wp is not a record key}
+
+test record-not-dict {a file that is not a dict is refused} -body {
+    refusal not_a_dict
+} -match glob -result {*not a Tcl dict}
+
+test record-no-file {a missing file is refused} -body {
+    refusal does_not_exist
+} -match glob -result {*file not found}
+
+test record-park {a park polarity other than low or high is refused} -body {
+    set record [::illtoc::record::read [case draft]]
+    catch {::illtoc::record::xschem_vars $record middle draft} message
+    set message
+} -result {park polarity 'middle' is neither low nor high}
+
+test record-xschem-vars {xschem variables keep exactly one parking device} -body {
+    set record [::illtoc::record::read [case draft]]
+    set text [::illtoc::record::xschem_vars $record high draft]
+    namespace eval ::scratch [list eval $text]
+    list $::stage(psrc_w) $::stage(psrc_l) $::stage(omit_npark) $::stage(omit_ppark)
+} -result {4.500 0.500 1 0}
+
+cleanupTests

@@ -1,0 +1,55 @@
+# Illtoc
+
+Illtoc sizes gated ring-oscillator time bases for time-over-threshold converters on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V), and signs off the blocks it sizes. A sizing record, one Tcl dict, parameterises the xschem schematics, the ngspice benches and the Magic layout generators, so that every view of a block is built from the same sizes.
+
+The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. In this release the two cells it is made of are drawn and signed off:
+
+| Cell | What it is | Built from |
+|---|---|---|
+| `ring_stage_draft_low`, `ring_stage_draft_high` | one ring stage at the draft record, parked low and parked high | `tests/cases/record_draft.tcl` |
+| `ring_stage_min_high`, `ring_stage_max_low` | one ring stage at the smallest and largest sizes the search may choose | `tests/cases/record_min.tcl`, `record_max.tcl` |
+| `tspc_toggle` | the counter's bit 0, a TSPC toggle flop with keepers | fixed sizes |
+
+The records used here are hand-chosen test inputs that hold sizes only. The sizing tool that will write real records is not built yet, and `signoff/pending` lists it with every other open item.
+
+## Commands
+
+Run everything from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every netlist and layout from source into `build/` |
+| `make check` | runs the tool's tests, builds every view, then runs `signoff run` on each configuration in `signoff/` |
+
+`.ci/run` does what CI does on a fresh machine: it installs the Debian packages it needs (tcllib, make), makes `$HOME/.xschem`, runs `make check`, prints `signoff/pending` and ends with a line `N passed, N failed`.
+
+The machine must provide Magic, xschem, ngspice, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) and the `signoff` command. The Makefile sets `PDK=ihp-sg13g2` for every tool it calls.
+
+## Sign-off
+
+Sign-off is the installed `signoff` command, which the project needs and does not contain. It runs the kit's KLayout DRC deck, Magic extraction with netgen LVS, RC extraction and the benches on the extracted netlists, and holds every figure against the specification table. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
+
+The configurations are `signoff/ring_timebase.toml` and `signoff/diff_ring.toml`. Each includes its locked specification table (`signoff/NAME.limits.toml`), which is a copy of the lead's locked file and is never edited. Project rows, such as the TSPC speed and hold rows, are added in the configuration itself.
+
+## Views
+
+| View | Source | Built into |
+|---|---|---|
+| schematic | `xschem/*.sch`, stage sizes through `tcleval()` of `build/sizing/CELL.xschem.tcl` | `build/netlist/CELL.spice` |
+| layout | `layout/*.tcl`, run in Magic with the kit's magicrc | `build/gds/CELL.gds` |
+| benches | `benches/*.sp`, plain ngspice decks | run by `signoff` |
+
+The stage generator draws every transistor with the kit's device generator (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`), one finger each, and routes them in columns. See `doc/layout.md`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `illtoc/` | the Tcl package (record reader, netlist tools) |
+| `bin/` | the `illtoc` command |
+| `xschem/` | schematics |
+| `layout/` | Magic Tcl generators |
+| `benches/` | ngspice decks for sign-off |
+| `signoff/` | configurations, the locked tables and `pending` |
+| `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) |
+| `doc/` | design review, layout notes |
