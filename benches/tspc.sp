@@ -43,6 +43,7 @@ let high = 0
 let alive = 1
 let pass = 0
 let k = 0
+let broken = 0
 
 * Every listed frequency is run, so a failing band below a passing one still
 * shows in the log. A frequency counts for f_max_ghz only when every lower one
@@ -66,7 +67,15 @@ repeat $&runs
     alterparam freq = $&fhz
     reset
     let tstop = start + (settle + count + 1.5) / fhz + 500e-12
+    let reached = 0
     tran $&step $&tstop 0 5p
+
+*   Judge only a transient that reached its end, because ngspice takes a
+*   condition it cannot evaluate as false and would skip every check below.
+    let reached = time[length(time) - 1] ge tstop * 0.999
+    if reached eq 0
+      let broken = 1
+    end
     linearize v(vdd) v(q) v(qb)
     let rail = vecmax(v(vdd))
     let points = length(v(q))
@@ -74,7 +83,7 @@ repeat $&runs
     let beforelast = points - 2
     let periodsteps = 1 / (fhz * step)
     let settled = floor((start + settle / fhz) / step)
-    let pass = 1
+    let pass = reached
 
 *   Give each output its own windows, one clock period long and centred
 *   between two of its crossings, because its rising and falling delays differ.
@@ -145,8 +154,12 @@ repeat $&runs
   let run = run + 1
 end
 
-* report the limit
-echo "f_max_ghz = $&fmax"
+* report the limit, unless a transient failed
+if broken eq 0
+  echo "f_max_ghz = $&fmax"
+else
+  echo "tspc: a transient stopped early, so no f_max_ghz is given"
+end
 .endc
 
 .end

@@ -67,7 +67,9 @@ if q_before lt 0.1 * rail and qb_before gt 0.9 * rail and s_before gt 0.9 * rail
     let toggled = 1
   end
 end
-print toggled
+if droop_v ge 0
+  print toggled
+end
 .endc
 
 .end

@@ -68,7 +68,7 @@ First review
      - The trim window is as wide as the step error. A 20 ps maximum step moved the frequency by 0.49 %.
      - medium
      - One maximum step of at most 5 ps for tool and benches, converged to 0.1 %, and the trim aims at 0.2 %.
-     - Tool test that halving the step moves f by less than 0.1 %, not written yet. The tspc bench uses a 2 ps step.
+     - Tool test that halving the step moves f by less than 0.1 %, not written yet. The tspc bench already uses a 5 ps maximum step.
      - open
    * - lead
      - The differential cell may stop oscillating at VCTRL 1.2 V at ff, 1.08 V, as the reference thesis reports above about three times its nominal current at low supply (chapter 5.2). Not shown by the review.

@@ -26,6 +26,8 @@ proc ::illtoc::netlist::subckt {source target cell} {
             incr closed
         } elseif {[regexp -nocase {^\.end\s*$} $line]} {
             continue
+        } elseif {[string index $line 0] eq "*"} {
+            lappend result $line
         } else {
             if {[regexp {tcleval|\?} $line]} {
                 return -code error "netlist $source: an unresolved value in '$line'"

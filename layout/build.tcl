@@ -1,14 +1,11 @@
 # Layout build entry for Magic
-#
-# Run as: magic -dnull -noconsole -rcfile KIT_MAGICRC layout/build.tcl
-# with ILLTOC_CELL, ILLTOC_GENERATOR, ILLTOC_GDS and, for a stage,
-# ILLTOC_RECORD and ILLTOC_PARK in the environment.
 
 proc build_cell {} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root illtoc record.tcl]
     source [file join $root layout columns.tcl]
 
+    # Read the job from the environment, since Magic takes no script arguments
     set cell $::env(ILLTOC_CELL)
     set generator $::env(ILLTOC_GENERATOR)
     set gds $::env(ILLTOC_GDS)

@@ -1,11 +1,4 @@
 # Column cell builder
-#
-# A cell is a row of columns. Each column is a stack of NMOS devices from
-# the VSS rail up and PMOS devices from the VDD rail down, joined at a
-# middle net. Every device is drawn by the kit's generator, turned so that
-# its width runs along x and its gate contact sits on the left. Gates and
-# middle nets reach metal 2 lanes beside their column, and each net other
-# than the rails runs on one metal 3 track across the cell.
 
 namespace eval ::columns {
     variable grid 0.005
@@ -149,11 +142,9 @@ proc ::columns::place {name geometry x y} {
 
 # Build a cell from a list of columns
 #
-# Each column is a dict with keys nmos (devices from VSS up), pmos (devices
-# from VDD down) and middle (the net where the stacks meet). A device is
-# {name width length gate}, widths and lengths in um. Options: ports {NET
-# left|right|both ...} that run to the cell edge and are labelled, and
-# shared {NET NET} nets that take one track height, left and right.
+# A column is a dict of nmos (devices from VSS up), pmos (devices from VDD
+# down) and middle (the net where they meet). A device is {name width length
+# gate} in um. doc/layout.md lists the options.
 proc ::columns::build {top columns options} {
     variable rail_height
     variable tap_gap
@@ -177,7 +168,6 @@ proc ::columns::build {top columns options} {
 
     # Generate every device
     set generated [dict create]
-    set index 0
     foreach column $columns {
         foreach type {nmos pmos} {
             foreach device [dict get $column $type] {
@@ -215,7 +205,6 @@ proc ::columns::build {top columns options} {
     # Place columns left to right
     set x 0.0
     set terminals {}
-    set placed [dict create]
     set column_index 0
     foreach column $columns {
         set left_nets {}
@@ -268,7 +257,6 @@ proc ::columns::build {top columns options} {
                 set west [turn $geometry [dict get $geometry west] 0 0]
                 set device_x [expr {$contact_x - [lindex $west 0]}]
                 set boxes [place $name $geometry $device_x [expr {$y - ($low - $xl)}]]
-                dict set placed $name $boxes
                 lappend stack [list $name $gate $boxes]
                 set right [expr {max($right, [lindex [dict get $boxes bbox] 2])}]
                 if {$type eq "nmos"} {
@@ -406,6 +394,7 @@ proc ::columns::build {top columns options} {
     }
 
     # Draw lanes, vias and tracks
+    set tracks [dict create]
     dict for {net points} $lanes {
         set track [dict get $heights $net]
         set by_lane [dict create]

@@ -1,13 +1,12 @@
 # Illtoc test suite
-#
-# Each .test file runs in its own tclsh. A failing test whose name is listed
-# as illtoc:miss:NAME in signoff/pending is reported and does not fail the
-# suite; a listed miss that passes does, so the list stays true.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
 # Read the listed misses
+#
+# A failing test listed as illtoc:miss:NAME in signoff/pending does not fail
+# the suite. A listed miss that passes does, so the list stays true.
 set misses {}
 set pending [file join $root signoff pending]
 if {![file readable $pending]} {

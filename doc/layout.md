@@ -41,6 +41,8 @@ IN enters on the left edge and OUT leaves on the right edge on one metal 3 track
 | ring_stage_min_high | smallest | high | 9.24 by 9.08 |
 | ring_stage_max_low | largest | low | 40.73 by 12.70 |
 
+`layout/tspc_toggle.tcl` draws the counter's bit 0 in seven columns with fixed sizes, 24.03 um by 7.85 um (see `doc/tspc_toggle.md`).
+
 The sizes are those that `make layouts` printed for this release.
 
 ## Limits
