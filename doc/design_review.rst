@@ -45,7 +45,7 @@ First review
      - medium
      - Weak keeper on the stored node of ``tspc_toggle``, forced by RESET_B.
      - Row tspc_hold: bench ``tspc_hold`` holds Q, QB and the stored node for 100 us after reset and after one toggle, at ss 1.08 V and ff 1.32 V, both at 80 C, on the extracted cell. The block's own hold bench is not built yet.
-     - closed for the cell
+     - closed
    * - 6
      - Stop mid-edge. GATE falling during the tap's edge can pass a runt CK pulse, and Q0 can settle late or flip, an error of up to 2 LSB.
      - medium

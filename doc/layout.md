@@ -41,9 +41,9 @@ IN enters on the left edge and OUT leaves on the right edge on one metal 3 track
 | ring_stage_min_high | smallest | high | 9.24 by 9.08 |
 | ring_stage_max_low | largest | low | 40.73 by 12.70 |
 
-`layout/tspc_toggle.tcl` draws the counter's bit 0 in seven columns with fixed sizes, 24.03 um by 7.85 um (see `doc/tspc_toggle.md`).
+The sizes are those that `make layouts` printed in `.ci/run` on a clean clone of commit 1d945fe. Sign-off reported areas of 132.35, 134.40, 86.67 and 529.55 um2 in the same run. They are a little larger than width times height, because the N-well reaches 0.3 um past the top rail.
 
-The sizes are those that `make layouts` printed for this release.
+`layout/tspc_toggle.tcl` draws the counter's bit 0 in seven columns with fixed sizes. It is 24.03 um by 7.85 um, and sign-off gives it 195.89 um2 in the same run (see `doc/tspc_toggle.md`).
 
 ## Limits
 

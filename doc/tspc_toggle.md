@@ -70,7 +70,7 @@ Both benches drive CK from a pulse source through `sg13g2_inv_1` and `sg13g2_inv
 | droop_v (V) | ff, 1.32 V, 80 C | 0.0020 | 0.0074 |
 | toggled | ss and ff, 80 C | 1 | 1 |
 
-The schematic column is from `signoff sim BENCH --schematic` runs of the same decks on a scratch configuration, made while the cell was sized, and the extracted column is from the `signoff run signoff/ring_timebase.toml` of this release (RC extraction, with the kit cells of the bench extracted by Magic too). Extraction costs about 27 % of the speed at ss, and the row still holds by 44 %.
+The schematic column is from `signoff sim BENCH --schematic` runs of the same decks on a scratch configuration, made while the cell was sized, and the extracted column is from the `signoff run signoff/ring_timebase.toml` that `.ci/run` made on a clean clone of commit 1d945fe on 2026-12-21 (RC extraction, with the kit cells of the bench extracted by Magic too). Extraction costs about 27 % of the speed at ss, and the row still holds by 44 %.
 
 On the schematic at 1 GHz and tt, cell and buffer draw 44.7 uA, against the 50 uA that the block's current budget gives the buffer and bit 0. Clock-to-Q is 110 to 141 ps at tt and 171 to 218 ps at ss.
 
