@@ -1,5 +1,5 @@
 # Draft stage sizes for layout and sign-off of ring_stage
-# Sizes only, chosen by hand, with no predictions. Not the output of a sizing run.
+# Sizes only, with no predictions, picked as a mid-range point of the search ranges. Not the output of a sizing run.
 kit     ihp-sg13g2
 N       5
 Wn      1.0e-6

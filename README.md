@@ -10,7 +10,7 @@ The first block is `ring_timebase`, a current-starved single-ended ring gated by
 | `ring_stage_min_high`, `ring_stage_max_low` | one ring stage at the smallest and largest sizes the search may choose | `tests/cases/record_min.tcl`, `record_max.tcl` |
 | `tspc_toggle` | the counter's bit 0, a TSPC toggle flop with a keeper (`doc/tspc_toggle.md`) | fixed sizes |
 
-The records used here are hand-chosen test inputs that hold sizes only. The sizing tool that will write real records is not built yet, and `signoff/pending` lists it with every other open item.
+The records used here are fixed test inputs in `tests/cases/` that hold sizes only. The sizing tool that will write real records is not built yet, and `signoff/pending` lists it with every other open item.
 
 ## Commands
 
