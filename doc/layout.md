@@ -32,7 +32,7 @@ A cell script passes these options to `columns::build`:
 
 `layout/ring_stage.tcl` draws one stage from a record. The main column holds, from VSS up, the NMOS switch (GATE), the NMOS source (VCTRL) and the inverter NMOS (IN), and from VDD down the PMOS switch (GATE_B), the PMOS source (VBP) and the inverter PMOS (IN), with OUT in the middle. A second column holds the parking device, an NMOS to VSS gated by GATE_B when the stage parks low and a PMOS to VDD gated by GATE when it parks high.
 
-IN enters on the left edge and OUT leaves on the right edge on one metal 3 track, so stages abut in a row. VCTRL, VBP, GATE and GATE_B run from edge to edge on metal 3, and the rails run from edge to edge on metal 1. Because the tracks are ordered, a stage parked low and one parked high from the same record have the same track heights and the same height, so they can alternate in a row.
+IN enters on the left edge and OUT leaves on the right edge on one metal 3 track, so stages abut in a row. VCTRL, VBP, GATE and GATE_B run from edge to edge on metal 3, and the rails run from edge to edge on metal 1. Because the tracks are ordered, a stage parked low and one parked high from the same record have the same track heights and the same height, so they can alternate in a row. Place the next stage at the right edge of the previous one's bounding box. A row of ring_stage_draft_low and ring_stage_draft_high placed so was clean in the kit's DRC deck in a scratch `signoff run --only drc` outside CI, and CI will check such rows once the block is drawn.
 
 | Cell | Record | Parks | Size (um) |
 |---|---|---|---|
