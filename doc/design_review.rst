@@ -96,7 +96,7 @@ These cases were raised by reading the plan and the specification, without simul
      - The plan's stop-phase sweep spans one tap edge (40 phases of 2 ps). If that edge is an even-to-odd count, where the TSPC's stored node passes its keeper's trip point first, a runt can still clock bit 1 on an odd-to-even count and give a code two too high, and stop_errors stays zero.
      - medium
      - The tot bench must sweep the stop across one odd-to-even and one even-to-odd count and bisect each code change to well below 2 ps. The stop is retimed if either gives a wrong code.
-     - The block's tot bench, not built yet. The rule stands in the reason of the pending row for inl.
+     - The block's tot bench, not built yet. The rule stands in the reason of the pending row for stop_errors.
      - open
    * - 2
      - Nothing checks the trnoise amplitude independently. The jitter bench and the prediction share the conversion from .noise to trnoise, so an error of 2 in it would hide a 12 ps jitter as 6 ps.
