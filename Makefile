@@ -15,7 +15,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGES := ring_stage_draft_low:tests/cases/record_draft.tcl:low \
           ring_stage_draft_high:tests/cases/record_draft.tcl:high \
           ring_stage_min_high:tests/cases/record_min.tcl:high \
-          ring_stage_max_low:tests/cases/record_max.tcl:low
+          ring_stage_max_low:tests/cases/record_max.tcl:low \
+          ring_stage_wide_low:tests/cases/record_wide.tcl:low
 STAGE_CELLS := $(foreach stage,$(STAGES),$(word 1,$(subst :, ,$(stage))))
 CELLS := $(STAGE_CELLS) tspc_toggle
 
@@ -23,6 +24,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+# Column builder, shared by every layout
+BUILDER := layout/paint.tcl layout/devices.tcl layout/columns.tcl layout/tracks.tcl layout/build.tcl
 
 stage_record = $(word 2,$(subst :, ,$(filter $(1):%,$(STAGES))))
 stage_park = $(word 3,$(subst :, ,$(filter $(1):%,$(STAGES))))
@@ -61,20 +65,21 @@ build/netlist/tspc_toggle.spice: build/xschem/tspc_toggle/tspc_toggle.spice illt
 	$(ILLTOC) subckt $< $@ tspc_toggle
 
 # Layouts
-$(STAGE_CELLS:%=build/gds/%.gds): build/gds/%.gds: $$(call stage_record,$$*) layout/ring_stage.tcl layout/columns.tcl layout/build.tcl illtoc/record.tcl
+$(STAGE_CELLS:%=build/gds/%.gds): build/gds/%.gds: $$(call stage_record,$$*) layout/ring_stage.tcl $(BUILDER) illtoc/record.tcl
 	@mkdir -p build/magic/$*
 	cd build/magic/$* && ILLTOC_CELL=$* ILLTOC_GENERATOR=ring_stage ILLTOC_GDS=$(CURDIR)/$@ \
 	    ILLTOC_RECORD=$(CURDIR)/$(call stage_record,$*) ILLTOC_PARK=$(call stage_park,$*) \
 	    $(MAGIC) $(CURDIR)/layout/build.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
 	@grep "^layout:" build/magic/$*/magic.log
 
-build/gds/tspc_toggle.gds: layout/tspc_toggle.tcl layout/columns.tcl layout/build.tcl
+build/gds/tspc_toggle.gds: layout/tspc_toggle.tcl $(BUILDER)
 	@mkdir -p build/magic/tspc_toggle
 	cd build/magic/tspc_toggle && ILLTOC_CELL=tspc_toggle ILLTOC_GENERATOR=tspc_toggle ILLTOC_GDS=$(CURDIR)/$@ \
 	    $(MAGIC) $(CURDIR)/layout/build.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
 	@grep "^layout:" build/magic/tspc_toggle/magic.log
 
-test:
+# The driver's ring tests load bit 0 from its netlist
+test: build/netlist/tspc_toggle.spice
 	tclsh tests/all.tcl
 
 check: test views

@@ -39,6 +39,11 @@ proc ::illtoc::netlist::subckt {source target cell} {
                     }
                 }
             }
+            foreach {-> value} [regexp -all -inline -nocase {\mng=(\S+)} $line] {
+                if {![regexp {^[1-9][0-9]*$} $value]} {
+                    return -code error "netlist $source: ng=$value is not a finger count in '$line'"
+                }
+            }
             lappend result $line
         }
     }

@@ -3,7 +3,9 @@
 proc build_cell {} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root illtoc record.tcl]
-    source [file join $root layout columns.tcl]
+    foreach part {paint devices columns tracks} {
+        source [file join $root layout $part.tcl]
+    }
 
     # Read the job from the environment, since Magic takes no script arguments
     set cell $::env(ILLTOC_CELL)

@@ -1,150 +1,11 @@
 # Column cell builder
 
-namespace eval ::columns {
-    variable grid 0.005
-
-    # Rails and taps
-    variable rail_height 0.5
-    variable tap_gap 0.45
-
-    # Stacks
-    variable device_gap 0.3
-    variable well_gap 1.0
-
-    # Lanes, tracks and vias
-    variable landing 0.3
-    variable lane_pitch 0.54
-    variable track_pitch 0.54
-    variable lane_clearance 0.25
-    variable column_gap 0.3
-    variable via 0.2
-    variable min_wire 0.6
-    variable copies 0
-}
-
-proc ::columns::snap {value} {
-    variable grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
-}
-
-proc ::columns::paint_box {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc ::columns::square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Draw a via with its landing on both metals
-proc ::columns::via {cut lower upper x y} {
-    variable landing
-    variable via
-    square $lower $x $y $landing
-    square $upper $x $y $landing
-    square $cut $x $y $via
-}
-
-# Bounding box of one layer in the current edit cell, inside a window
-proc ::columns::find {layer x1 y1 x2 y2} {
-    select clear
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    select area $layer
-    set found [select bbox]
-    select clear
-    if {[llength $found] != 4 || [lindex $found 0] == [lindex $found 2]} {
-        return -code error "no $layer in the window $x1 $y1 $x2 $y2"
-    }
-    return $found
-}
-
-# Generate one device and read its contacts and gate contact
-#
-# Returns the device's geometry in its own frame before it is turned:
-# bbox, the diffusion contact on the west (drain) and east (source) side,
-# and the poly contact at the top of the gate.
-proc ::columns::generate {name type width length top} {
-    set parameters [sg13g2::sg13_lv_${type}_defaults]
-    dict set parameters w $width
-    dict set parameters l $length
-    dict set parameters nf 1
-    dict set parameters m 1
-    dict set parameters topc 1
-    dict set parameters botc 0
-    dict set parameters guard 0
-    dict set parameters doports 0
-
-    # Drop the via stacks, which break the metal 2 rules on their own
-    dict set parameters viasrc 0
-    dict set parameters viadrn 0
-    dict set parameters viagate 0
-
-    # Reuse a definition drawn before, since the generator makes no second
-    # instance of a cell it has already drawn
-    variable drawn
-    set key [list $type $width $length]
-    box values 0 0 0 0
-    if {[info exists drawn($key)]} {
-        variable copies
-        incr copies
-        box values [expr {-100 * $copies}]um -100um [expr {-100 * $copies}]um -100um
-        getcell [lindex $drawn($key) 0]
-        identify $name
-        select clear
-        if {[instance list celldef $name] eq ""} {
-            return -code error "no second instance of $type for $name"
-        }
-        return [lindex $drawn($key) 1]
-    }
-    magic::gencell sg13g2::sg13_lv_${type} $name {*}$parameters
-    set definition [instance list celldef $name]
-    if {$definition eq ""} {
-        return -code error "the kit generator drew no $type for $name"
-    }
-
-    # Read the generated layout in its own frame
-    load $definition
-    select top cell
-    set bbox [box values]
-    lassign $bbox xl yl xh yh
-    set contact [expr {$type eq "nmos" ? "ndiffc" : "pdiffc"}]
-    set west [find $contact $xl $yl 0 $yh]
-    set east [find $contact 0 $yl $xh $yh]
-    set pad [find polycont $xl 0 $xh $yh]
-    load $top
-    set geometry [dict create bbox $bbox west $west east $east pad $pad]
-    set drawn($key) [list $definition $geometry]
-    return $geometry
-}
-
-# Map a box of the device frame into the cell, once turned 270 degrees
-# clockwise with its bounding box's lower left at (x, y)
-proc ::columns::turn {geometry frame_box x y} {
-    lassign [dict get $geometry bbox] xl yl xh yh
-    set dx [expr {$x + $yh}]
-    set dy [expr {$y - $xl}]
-    lassign $frame_box bx1 by1 bx2 by2
-    return [list [expr {-$by2 + $dx}] [expr {$bx1 + $dy}] [expr {-$by1 + $dx}] [expr {$bx2 + $dy}]]
-}
-
-proc ::columns::place {name geometry x y} {
-    select cell $name
-    clockwise 270
-    move to [snap $x]um [snap $y]um
-    select clear
-    set placed [dict create]
-    foreach key {bbox west east pad} {
-        dict set placed $key [turn $geometry [dict get $geometry $key] $x $y]
-    }
-    return $placed
-}
-
 # Build a cell from a list of columns
 #
 # A column is a dict of nmos (devices from VSS up), pmos (devices from VDD
 # down) and middle (the net where they meet). A device is {name width length
-# gate} in um. doc/layout.md lists the options.
+# gate ?fingers?} in um, width being the total over its fingers.
+# doc/layout.md lists the options.
 proc ::columns::build {top columns options} {
     variable rail_height
     variable tap_gap
@@ -152,13 +13,13 @@ proc ::columns::build {top columns options} {
     variable well_gap
     variable landing
     variable lane_pitch
-    variable track_pitch
     variable lane_clearance
     variable column_gap
-    variable min_wire
+    variable tie_reach
+    variable tie_gap
+    variable tie_width
 
     set ports [expr {[dict exists $options ports] ? [dict get $options ports] : {}}]
-    set shared [expr {[dict exists $options shared] ? [dict get $options shared] : {}}]
     set labels [expr {[dict exists $options labels] ? [dict get $options labels] : {}}]
     foreach key [dict keys $options] {
         if {$key ni {ports shared labels order}} {
@@ -171,11 +32,17 @@ proc ::columns::build {top columns options} {
     foreach column $columns {
         foreach type {nmos pmos} {
             foreach device [dict get $column $type] {
-                lassign $device name width length gate
+                lassign $device name width length gate fingers
+                if {$fingers eq ""} {
+                    set fingers 1
+                }
+                if {![string is integer -strict $fingers] || $fingers < 1} {
+                    return -code error "device $name has '$fingers' fingers"
+                }
                 if {[dict exists $generated $name]} {
                     return -code error "device $name is listed twice"
                 }
-                dict set generated $name [generate $name $type $width $length $top]
+                dict set generated $name [generate $name $type $width $length $fingers $top]
             }
         }
     }
@@ -242,6 +109,7 @@ proc ::columns::build {top columns options} {
         # Stack the devices
         set right 0.0
         set stacks [dict create]
+        set reach [dict create nmos $rail_height pmos $vdd_rail]
         foreach type {nmos pmos} {
             set y [expr {$type eq "nmos" ? $nmos_base : $vdd_rail - $tap_gap}]
             set stack {}
@@ -265,48 +133,115 @@ proc ::columns::build {top columns options} {
                     set y [expr {$y - $device_gap}]
                 }
             }
+            if {$stack ne ""} {
+                dict set reach $type [expr {$type eq "nmos" ? $y - $device_gap : $y + $device_gap}]
+            }
             dict set stacks $type $stack
         }
 
+        # Tie a tall stack to its rail beside it
+        set tie_x [expr {$right + $tie_gap}]
+        set tied 0
+        foreach type {nmos pmos} {
+            set rail_y [expr {$type eq "nmos" ? $rail_height : $vdd_rail}]
+            if {abs([dict get $reach $type] - $rail_y) > $tie_reach} {
+                well_tie $type $tie_x [dict get $reach $type] $vdd_rail
+                set tied 1
+            }
+        }
+        if {$tied} {
+            set right [expr {$tie_x + $tie_width}]
+        }
+
         # Join each stack from its rail to the middle net
+        #
+        # Nets along a stack are counted from its rail (0). A device with
+        # fingers joins the contacts of each of its two nets on a metal 2
+        # bar, at one of two x positions by the net's count, so that
+        # neighbouring nets never share a bar. A device with an even finger
+        # count has its near net at both ends, and its far net's bar runs
+        # on past its end contact to a via on the next device's near contact.
         set ends {}
+        set bars [dict create]
         foreach type {nmos pmos} {
             set previous ""
+            set hop 0
+            set net 0
             foreach entry [dict get $stacks $type] {
                 lassign $entry name gate boxes
-                set west [dict get $boxes west]
-                set east [dict get $boxes east]
-                if {$type eq "nmos"} {
-                    set near $west
-                    set far $east
-                    set rail_box [list [lindex $near 0] $rail_height [lindex $near 2] [lindex $near 1]]
-                } else {
-                    set near $east
-                    set far $west
-                    set rail_box [list [lindex $near 0] [lindex $near 3] [lindex $near 2] $vdd_rail]
+                set contacts [dict get $boxes contacts]
+                if {$type eq "pmos"} {
+                    set contacts [lreverse $contacts]
                 }
-                if {$previous eq ""} {
+                set near [lindex $contacts 0]
+                if {$net == 0} {
+                    if {$type eq "nmos"} {
+                        set rail_box [list [lindex $near 0] $rail_height [lindex $near 2] [lindex $near 1]]
+                    } else {
+                        set rail_box [list [lindex $near 0] [lindex $near 3] [lindex $near 2] $vdd_rail]
+                    }
                     paint_box metal1 {*}$rail_box
+                } elseif {$hop} {
+                    dict lappend bars [list $type $net] [list [center_y $near] $near]
                 } else {
                     strap $previous $near
                 }
-                set previous $far
+                set fingers [expr {[llength $contacts] - 1}]
+                if {$fingers > 1} {
+                    set index 0
+                    foreach contact $contacts {
+                        dict lappend bars [list $type [expr {$net + $index % 2}]] [list [center_y $contact] $contact]
+                        incr index
+                    }
+                }
+                set hop [expr {$fingers % 2 == 0}]
+                set previous [lindex $contacts end]
+                incr net
                 lappend terminals [list $column_index left $gate [center_y [dict get $boxes pad]] $lane_x $boxes]
             }
-            lappend ends $previous
+            lappend ends $previous $hop $net
         }
-        lassign $ends nmos_end pmos_end
+        lassign $ends nmos_end nmos_hop nmos_nets pmos_end pmos_hop pmos_nets
         set middle [dict get $column middle]
-        if {$nmos_end ne "" && $pmos_end ne ""} {
-            strap $nmos_end $pmos_end
-            set middle_y [expr {([lindex $nmos_end 3] + [lindex $pmos_end 1]) / 2.0}]
-            set middle_box [overlap $nmos_end $pmos_end]
-        } elseif {$nmos_end ne ""} {
-            set middle_y [center_y $nmos_end]
-            set middle_box $nmos_end
+        if {!$nmos_hop && !$pmos_hop} {
+            if {$nmos_end ne "" && $pmos_end ne ""} {
+                strap $nmos_end $pmos_end
+                set middle_y [expr {([lindex $nmos_end 3] + [lindex $pmos_end 1]) / 2.0}]
+                set middle_box [overlap $nmos_end $pmos_end]
+            } elseif {$nmos_end ne ""} {
+                set middle_y [center_y $nmos_end]
+                set middle_box $nmos_end
+            } else {
+                set middle_y [center_y $pmos_end]
+                set middle_box $pmos_end
+            }
         } else {
-            set middle_y [center_y $pmos_end]
-            set middle_box $pmos_end
+
+            # Meet in the well gap, where the far bars end on the middle wire
+            if {$nmos_end ne "" && $pmos_end ne ""} {
+                set middle_y [expr {([lindex $nmos_end 3] + [lindex $pmos_end 1]) / 2.0}]
+            } elseif {$nmos_end ne ""} {
+                set middle_y [expr {[lindex $nmos_end 3] + $well_gap / 2.0}]
+            } else {
+                set middle_y [expr {[lindex $pmos_end 1] - $well_gap / 2.0}]
+            }
+            set middle_box [list $contact_x $middle_y $contact_x $middle_y]
+            foreach type {nmos pmos} end [list $nmos_end $pmos_end] hop [list $nmos_hop $pmos_hop] nets [list $nmos_nets $pmos_nets] {
+                if {$end eq ""} continue
+                if {$hop} {
+                    dict lappend bars [list $type $nets] [list $middle_y {}]
+                } elseif {$type eq "nmos"} {
+                    paint_box metal1 [lindex $end 0] [lindex $end 1] [lindex $end 2] [expr {$middle_y + $landing / 2.0}]
+                } else {
+                    paint_box metal1 [lindex $end 0] [expr {$middle_y - $landing / 2.0}] [lindex $end 2] [lindex $end 3]
+                }
+            }
+        }
+
+        # Draw the finger bars
+        dict for {key points} $bars {
+            lassign $key type net
+            bar [expr {$contact_x + $landing / 2.0 + ($net % 2) * $lane_pitch}] $points
         }
 
         # Take the middle net out to a lane on the right
@@ -325,181 +260,8 @@ proc ::columns::build {top columns options} {
     }
     set cell_width [expr {$x + $column_gap}]
 
-    # Gates reach their lanes on metal 1
-    set lanes [dict create]
-    foreach terminal $terminals {
-        lassign $terminal column side net y lane_x boxes
-        set lane [dict get $lane_x $net]
-        if {$side eq "left"} {
-            set pad [dict get $boxes pad]
-            paint_box metal1 [expr {$lane - $landing / 2.0}] [expr {$y - $landing / 2.0}] [lindex $pad 2] [expr {$y + $landing / 2.0}]
-        }
-        dict lappend lanes $net [list $lane $y]
-    }
-
-    # Give every net a track height
-    set track_low [expr {$rail_height + 0.3 + $landing / 2.0}]
-    set track_high [expr {$vdd_rail - 0.3 - $landing / 2.0}]
-    set slots [expr {int(floor(($track_high - $track_low) / $track_pitch)) + 1}]
-    set wanted {}
-    dict for {net points} $lanes {
-        set sum 0.0
-        foreach point $points {
-            set sum [expr {$sum + [lindex $point 1]}]
-        }
-        lappend wanted [list $net [expr {$sum / [llength $points]}]]
-    }
-    set taken [dict create]
-    set heights [dict create]
-
-    # Spread fixed-order tracks evenly, so variants of a cell line up
-    set order [expr {[dict exists $options order] ? [dict get $options order] : {}}]
-    set count [llength $order]
-    if {$count > $slots} {
-        return -code error "$count ordered tracks do not fit in $slots slots"
-    }
-    foreach group $order {
-        set slot [expr {$count > 1 ? round([lsearch -exact $order $group] * ($slots - 1.0) / ($count - 1)) : 0}]
-        dict set taken $slot 1
-        foreach member $group {
-            dict set heights $member [expr {$track_low + $slot * $track_pitch}]
-        }
-    }
-
-    foreach item [lsort -real -index 1 $wanted] {
-        lassign $item net mean
-        if {[dict exists $heights $net]} continue
-        set group [list $net]
-        foreach pair $shared {
-            if {$net in $pair} {
-                set group $pair
-            }
-        }
-        set best -1
-        for {set slot 0} {$slot < $slots} {incr slot} {
-            if {[dict exists $taken $slot]} continue
-            set distance [expr {abs($track_low + $slot * $track_pitch - $mean)}]
-            if {$best < 0 || $distance < $best_distance} {
-                set best $slot
-                set best_distance $distance
-            }
-        }
-        if {$best < 0} {
-            return -code error "no track left for net $net: the cell is too short for its nets"
-        }
-        dict set taken $best 1
-        foreach member $group {
-            dict set heights $member [expr {$track_low + $best * $track_pitch}]
-        }
-    }
-
-    # Draw lanes, vias and tracks
-    set tracks [dict create]
-    dict for {net points} $lanes {
-        set track [dict get $heights $net]
-        set by_lane [dict create]
-        foreach point $points {
-            dict lappend by_lane [lindex $point 0] [lindex $point 1]
-        }
-        set track_left {}
-        set track_right {}
-        dict for {lane ys} $by_lane {
-            set low [tcl::mathfunc::min $track {*}$ys]
-            set high [tcl::mathfunc::max $track {*}$ys]
-            if {$high - $low < $min_wire} {
-                set high [expr {$low + $min_wire}]
-            }
-            paint_box metal2 [expr {$lane - $landing / 2.0}] [expr {$low - $landing / 2.0 + 0.05}] [expr {$lane + $landing / 2.0}] [expr {$high + $landing / 2.0 - 0.05}]
-            foreach y $ys {
-                via via1 metal1 metal2 $lane $y
-            }
-            via via2 metal2 metal3 $lane $track
-            if {$track_left eq "" || $lane < $track_left} {
-                set track_left $lane
-            }
-            if {$track_right eq "" || $lane > $track_right} {
-                set track_right $lane
-            }
-        }
-        set track_left [expr {$track_left - $landing / 2.0}]
-        set track_right [expr {$track_right + $landing / 2.0}]
-        if {[dict exists $ports $net]} {
-            set edge [dict get $ports $net]
-            if {$edge in {left both}} {
-                set track_left 0.0
-            }
-            if {$edge in {right both}} {
-                set track_right $cell_width
-            }
-        }
-        if {$track_right - $track_left < $min_wire} {
-            set track_right [expr {$track_left + $min_wire}]
-        }
-        paint_box metal3 $track_left [expr {$track - $landing / 2.0}] $track_right [expr {$track + $landing / 2.0}]
-        dict set tracks $net [list $track_left $track $track_right]
-    }
-
-    # Rails with their taps
-    paint_box metal1 0 0 $cell_width $rail_height
-    paint_box metal1 0 $vdd_rail $cell_width $cell_height
-    tap psd psc 0.3 $cell_width [expr {$rail_height / 2.0}]
-    tap nsd nsc 0.3 $cell_width [expr {$vdd_rail + $rail_height / 2.0}]
-    paint_box nwell 0 $well_edge $cell_width [expr {$cell_height + 0.3}]
-
-    # Label the ports
-    dict for {net edge} $ports {
-        if {$net in {VDD VSS}} {
-            set y [expr {$net eq "VSS" ? $rail_height / 2.0 : $vdd_rail + $rail_height / 2.0}]
-            set layer metal1
-            set x1 0.1
-        } else {
-            if {![dict exists $tracks $net]} {
-                return -code error "port $net has no terminal in the cell"
-            }
-            lassign [dict get $tracks $net] x1 y x2
-            set layer metal3
-            if {$edge eq "right"} {
-                set x1 [expr {$x2 - 0.3}]
-            }
-        }
-        box values [snap $x1]um [snap [expr {$y - 0.1}]]um [snap [expr {$x1 + 0.2}]]um [snap [expr {$y + 0.1}]]um
-        label $net c $layer
-        port make
-    }
-
+    set tracks [route $terminals $cell_width $vdd_rail $options]
+    rails $cell_width $vdd_rail $well_edge
+    label_ports $ports $tracks $vdd_rail
     return [dict create width $cell_width height $cell_height tracks $tracks]
-}
-
-proc ::columns::center_y {box} {
-    return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
-}
-
-proc ::columns::overlap {lower upper} {
-    set x1 [expr {max([lindex $lower 0], [lindex $upper 0])}]
-    set x2 [expr {min([lindex $lower 2], [lindex $upper 2])}]
-    if {$x2 - $x1 < 0.16} {
-        return -code error "contacts $lower and $upper do not overlap enough to strap"
-    }
-    return [list $x1 [lindex $lower 1] $x2 [lindex $upper 3]]
-}
-
-# Join two diffusion contacts stacked one above the other
-proc ::columns::strap {lower upper} {
-    if {[lindex $lower 1] > [lindex $upper 1]} {
-        lassign [list $upper $lower] lower upper
-    }
-    paint_box metal1 {*}[overlap $lower $upper]
-}
-
-# Substrate or well tap under a rail
-proc ::columns::tap {diffusion contact margin width y} {
-    paint_box $diffusion $margin [expr {$y - 0.15}] [expr {$width - $margin}] [expr {$y + 0.15}]
-    paint_box $contact [expr {$margin + 0.07}] [expr {$y - 0.08}] [expr {$width - $margin - 0.07}] [expr {$y + 0.08}]
-}
-
-# Extent of the diffusion along the gate length, in the device frame
-proc ::columns::body {geometry} {
-    set diffusion_surround 0.07
-    return [list [expr {[lindex [dict get $geometry west] 0] - $diffusion_surround}] \
-                 [expr {[lindex [dict get $geometry east] 2] + $diffusion_surround}]]
 }

@@ -3,20 +3,21 @@
 proc ring_stage {cell record park} {
     set devices [::illtoc::record::devices $record]
     foreach device [dict keys $devices] {
-        lassign [dict get $devices $device] width length
+        lassign [dict get $devices $device] width length fingers
         set size($device) [list [::illtoc::record::um $width] [::illtoc::record::um $length]]
+        set count($device) $fingers
     }
 
     # Main column, rails to the inverter
     set main [dict create middle OUT \
-        nmos [list [list nsw {*}$size(nsw) GATE] [list nsrc {*}$size(nsrc) VCTRL] [list ninv {*}$size(ninv) IN]] \
-        pmos [list [list psw {*}$size(psw) GATE_B] [list psrc {*}$size(psrc) VBP] [list pinv {*}$size(pinv) IN]]]
+        nmos [list [list nsw {*}$size(nsw) GATE $count(nsw)] [list nsrc {*}$size(nsrc) VCTRL $count(nsrc)] [list ninv {*}$size(ninv) IN $count(ninv)]] \
+        pmos [list [list psw {*}$size(psw) GATE_B $count(psw)] [list psrc {*}$size(psrc) VBP $count(psrc)] [list pinv {*}$size(pinv) IN $count(pinv)]]]
 
     # Parking device on the output
     if {$park eq "low"} {
-        set parking [dict create middle OUT nmos [list [list npark {*}$size(npark) GATE_B]] pmos {}]
+        set parking [dict create middle OUT nmos [list [list npark {*}$size(npark) GATE_B $count(npark)]] pmos {}]
     } else {
-        set parking [dict create middle OUT nmos {} pmos [list [list ppark {*}$size(ppark) GATE]]]
+        set parking [dict create middle OUT nmos {} pmos [list [list ppark {*}$size(ppark) GATE $count(ppark)]]]
     }
 
     load $cell

@@ -37,6 +37,14 @@ test netlist-no-unit {a size with no unit is refused} -body {
     refusal no_unit
 } -match glob -result {*w=1.000 is not a size in um*}
 
+test netlist-garbled-fingers {a finger count that is not a whole number is refused} -body {
+    refusal garbled_ng
+} -match glob -result {*ng=1.5 is not a finger count*}
+
+test netlist-no-fingers {a finger count of zero is refused} -body {
+    refusal zero_ng
+} -match glob -result {*ng=0 is not a finger count*}
+
 test netlist-no-subckt {a netlist with no top level is refused} -body {
     refusal no_subckt
 } -match glob -result {*expected one top-level subcircuit, found 0}

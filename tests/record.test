@@ -27,11 +27,11 @@ test record-min {smallest record sits exactly at the kit minima} -body {
         [::illtoc::record::um [lindex [dict get $devices nsrc] 1]]
 } -result {0.150 0.130}
 
-test record-max {largest record gives the widest PMOS source} -body {
+test record-max {largest record gives the widest PMOS source, in seven fingers} -body {
     set devices [::illtoc::record::devices [::illtoc::record::read [case max]]]
-    list [::illtoc::record::um [lindex [dict get $devices psrc] 0]] \
-        [::illtoc::record::um [lindex [dict get $devices psrc] 1]]
-} -result {32.000 2.000}
+    lassign [dict get $devices psrc] width length count
+    list [::illtoc::record::um $width] [::illtoc::record::um $length] $count
+} -result {31.990 2.000 7}
 
 test record-devices {stage widths follow the record's ratios} -body {
     set devices [::illtoc::record::devices [::illtoc::record::read [case draft]]]
@@ -41,6 +41,56 @@ test record-devices {stage widths follow the record's ratios} -body {
     }
     set widths
 } -result {ninv 1.000 pinv 2.000 nsrc 1.500 psrc 4.500 nsw 2.000 psw 4.000 npark 0.150 ppark 0.150}
+
+test record-wide {wide record gives the study's starting stage, with fingers past 5 um} -body {
+    set devices [::illtoc::record::devices [::illtoc::record::read [case wide]]]
+    set sizes {}
+    foreach device {ninv pinv nsrc psrc nsw psw npark ppark} {
+        lassign [dict get $devices $device] width length count
+        lappend sizes $device [::illtoc::record::um $width] $count
+    }
+    set sizes
+} -result {ninv 3.000 1 pinv 4.500 1 nsrc 2.100 1 psrc 6.300 2 nsw 9.000 2 psw 13.500 3 npark 0.150 1 ppark 0.150 1}
+
+# Fingers
+test record-fingers-at-limit {a device of exactly 5 um stays one finger} -body {
+    lassign [::illtoc::record::fingers 5.0e-6] count finger
+    list $count [::illtoc::record::um $finger]
+} -result {1 5.000}
+
+test record-fingers-past-limit {a device one grid step past 5 um gets two fingers} -body {
+    lassign [::illtoc::record::fingers 5.005e-6] count finger
+    list $count [::illtoc::record::um $finger]
+} -result {2 2.505}
+
+test record-fingers-second-limit {a device one grid step past 10 um gets three fingers} -body {
+    lassign [::illtoc::record::fingers 10.005e-6] count finger
+    list $count [::illtoc::record::um $finger]
+} -result {3 3.335}
+
+test record-fingers-grid {every finger and total of the largest record sits on the 5 nm grid} -body {
+    set devices [::illtoc::record::devices [::illtoc::record::read [case max]]]
+    set off {}
+    dict for {device size} $devices {
+        lassign $size width length count
+        if {![::illtoc::record::on_grid $width] || ![::illtoc::record::on_grid [expr {$width / $count}]]} {
+            lappend off $device
+        }
+    }
+    list [dict size $devices] $off
+} -result {8 {}}
+
+test record-fingers-total {the total is the finger count times the rounded finger} -body {
+    set devices [::illtoc::record::devices [::illtoc::record::read [case max]]]
+    lassign [dict get $devices psw] width length count
+    lassign [::illtoc::record::fingers 32.0e-6] fingers finger
+    list $count $fingers [::illtoc::record::um $finger] [::illtoc::record::um $width]
+} -result {7 7 4.570 31.990}
+
+test record-fingers-no-width {a width that is not a positive number is refused} -body {
+    list [catch {::illtoc::record::fingers 0} zero] $zero \
+        [catch {::illtoc::record::fingers 4.5e-6x} garbled] $garbled
+} -result {1 {device width '0' is not a positive number} 1 {device width '4.5e-6x' is not a positive number}}
 
 # Refused records
 test record-missing-key {a missing key is named} -body {
@@ -99,5 +149,14 @@ test record-xschem-vars {xschem variables keep exactly one parking device} -body
     namespace eval ::scratch [list eval $text]
     list $::stage(psrc_w) $::stage(psrc_l) $::stage(omit_npark) $::stage(omit_ppark)
 } -result {4.500 0.500 1 0}
+
+test record-xschem-fingers {xschem variables carry every device's finger count} -body {
+    set record [::illtoc::record::read [case wide]]
+    set text [::illtoc::record::xschem_vars $record low wide]
+    unset -nocomplain ::stage
+    namespace eval ::scratch [list eval $text]
+    list $::stage(psw_w) $::stage(psw_ng) $::stage(psrc_ng) $::stage(nsw_ng) $::stage(pinv_ng) \
+        $::stage(ninv_ng) $::stage(nsrc_ng) $::stage(npark_ng) $::stage(ppark_ng)
+} -result {13.500 3 2 2 1 1 1 1 1}
 
 cleanupTests

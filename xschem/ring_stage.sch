@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Sizes come from the sizing record through tcleval(). Exactly one parking device is netlisted.} -60 -520 0 0 0.3 0.3 {}
+T {Sizes and finger counts come from the sizing record through tcleval(). Exactly one parking device is netlisted.} -60 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=Mpsw
 l="tcleval($::stage(psw_l)u)"
 w="tcleval($::stage(psw_w)u)"
-ng=1
+ng="tcleval($::stage(psw_ng))"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -16,7 +16,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=Mpsrc
 l="tcleval($::stage(psrc_l)u)"
 w="tcleval($::stage(psrc_w)u)"
-ng=1
+ng="tcleval($::stage(psrc_ng))"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -24,7 +24,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mpinv
 l="tcleval($::stage(pinv_l)u)"
 w="tcleval($::stage(pinv_w)u)"
-ng=1
+ng="tcleval($::stage(pinv_ng))"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -32,7 +32,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=Mninv
 l="tcleval($::stage(ninv_l)u)"
 w="tcleval($::stage(ninv_w)u)"
-ng=1
+ng="tcleval($::stage(ninv_ng))"
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -40,7 +40,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mnsrc
 l="tcleval($::stage(nsrc_l)u)"
 w="tcleval($::stage(nsrc_w)u)"
-ng=1
+ng="tcleval($::stage(nsrc_ng))"
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -48,7 +48,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mnsw
 l="tcleval($::stage(nsw_l)u)"
 w="tcleval($::stage(nsw_w)u)"
-ng=1
+ng="tcleval($::stage(nsw_ng))"
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -56,7 +56,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=Mnpark
 l="tcleval($::stage(npark_l)u)"
 w="tcleval($::stage(npark_w)u)"
-ng=1
+ng="tcleval($::stage(npark_ng))"
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -65,7 +65,7 @@ spice_ignore="tcleval($::stage(omit_npark))"
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=Mppark
 l="tcleval($::stage(ppark_l)u)"
 w="tcleval($::stage(ppark_w)u)"
-ng=1
+ng="tcleval($::stage(ppark_ng))"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

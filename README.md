@@ -8,6 +8,7 @@ The first block is `ring_timebase`, a current-starved single-ended ring gated by
 |---|---|---|
 | `ring_stage_draft_low`, `ring_stage_draft_high` | one ring stage at the draft record, parked low and parked high | `tests/cases/record_draft.tcl` |
 | `ring_stage_min_high`, `ring_stage_max_low` | one ring stage at the smallest and largest sizes the search may choose | `tests/cases/record_min.tcl`, `record_max.tcl` |
+| `ring_stage_wide_low` | one ring stage at the stage study's starting point, with its switches and PMOS source in fingers, parked low | `tests/cases/record_wide.tcl` |
 | `tspc_toggle` | the counter's bit 0, a TSPC toggle flop with a keeper (`doc/tspc_toggle.md`) | fixed sizes |
 
 The records used here are fixed test inputs in `tests/cases/` that hold sizes only. The sizing tool that will write real records is not built yet, and `signoff/pending` lists it with every other open item.
@@ -39,7 +40,7 @@ The configurations are `signoff/ring_timebase.toml` and `signoff/diff_ring.toml`
 | layout | `layout/*.tcl`, run in Magic with the kit's magicrc | `build/gds/CELL.gds` |
 | benches | `benches/*.sp`, plain ngspice decks | run by `signoff` |
 
-The stage generator draws every transistor with the kit's device generator (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`), one finger each, and routes them in columns. See `doc/layout.md`.
+The stage generator draws every transistor with the kit's device generator (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`) and routes them in columns. A device wider than 5 um is drawn with fingers of at most 5 um, and the record gives the schematic the same finger count. See `doc/layout.md`.
 
 ## Repository
 

@@ -1,14 +1,23 @@
 # Layout generators
 
-Every cell is drawn by a Magic Tcl script under `layout/` from the same sizes as its schematic. The transistors come from the kit's device generators (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`), one finger each, with no via stacks and no guard ring. The scripts add the routing, the rails with their taps, the N-well and the port labels, all in the top cell.
+Every cell is drawn by a Magic Tcl script under `layout/` from the same sizes as its schematic. The transistors come from the kit's device generators (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`), with no via stacks and no guard ring. A device up to 5 um wide is one finger, and a wider one is drawn with fingers. The scripts add the routing, the rails with their taps, the N-well and the port labels, all in the top cell.
 
 You build a layout through the Makefile, for example `make build/gds/ring_stage_draft_low.gds`. Magic runs in batch on `layout/build.tcl`, which reads the cell name, the generator, the record and the parking polarity from the environment, draws the cell, runs Magic's own DRC as a first check and writes the GDS. The log is in `build/magic/CELL/magic.log`, and its lines that start with `layout:` give the cell size, the Magic DRC count and the height of every track.
 
 ## Columns
 
-`layout/columns.tcl` builds a cell as a row of columns. A column is a stack of NMOS devices standing on the VSS rail and a stack of PMOS devices hanging from the VDD rail, joined at the column's middle net. This is the shape of an inverter with series devices on each side, which covers the ring stage, the TSPC stages, keepers and output inverters.
+The column builder builds a cell as a row of columns. A column is a stack of NMOS devices standing on the VSS rail and a stack of PMOS devices hanging from the VDD rail, joined at the column's middle net. This is the shape of an inverter with series devices on each side, which covers the ring stage, the TSPC stages, keepers and output inverters.
 
 Each device is turned so that its width runs along x, its gate contact sits on the left and its diffusion contacts lie above and below the gate. Stacked devices are joined by metal 1 straps between their contacts. Every gate and every middle net reaches a vertical metal 2 lane beside its column, gates on the left and the middle net on the right, and every net other than the rails runs on one horizontal metal 3 track across the cell. Gates of the same net in one column share a lane.
+
+The builder is split into four files, which `layout/build.tcl` sources in this order:
+
+| File | Contents |
+|---|---|
+| `layout/paint.tcl` | the builder's rules and drawing primitives (boxes, vias, straps, taps) |
+| `layout/devices.tcl` | devices from the kit generators, their contacts, turning and placing, finger bars |
+| `layout/columns.tcl` | `columns::build`: device stacks, joins along each stack, middle nets, ties |
+| `layout/tracks.tcl` | gate and middle lanes, metal 3 tracks, rails, ties and port labels |
 
 | Quantity | Value |
 |---|---|
@@ -18,8 +27,11 @@ Each device is turned so that its width runs along x, its gate contact sits on t
 | NMOS to PMOS gap (N-well edge in the middle) | 1.0 um |
 | via landing on each metal | 0.3 um square |
 | lane and track pitch | 0.54 um |
+| widest finger | 5 um |
+| finger bars (metal 2), width and pitch | 0.3 um, 0.54 um |
+| stack length beyond which a column gets its own tie | 18 um |
 
-A cell script passes these options to `columns::build`:
+A cell script passes a list of columns and these options to `columns::build`. A device in a column is `{name width length gate fingers}` in um, where width is the total over all fingers and fingers may be left out for one finger.
 
 | Option | Meaning |
 |---|---|
@@ -28,25 +40,40 @@ A cell script passes these options to `columns::build`:
 | `order` | nets, bottom to top, whose tracks are spread evenly over the cell, so that variants of a cell keep the same track heights |
 | `labels` | middle nets that get an internal label, so that benches can probe them after extraction |
 
+## Fingers
+
+`illtoc::record::devices` gives every stage device its total width, length and finger count. The count is the fewest fingers of at most 5 um. The finger width is the width over the count, rounded to the nearest 5 nm step, and the total is the count times the finger width, so it can move from the record's width by up to half a grid step per finger. The largest record's 32 um PMOS switch, for example, becomes 7 fingers of 4.57 um, 31.99 um in all. The schematic passes the count to each device as `ng`, and the layout passes it to the kit generator as `nf`. The parking devices are always one finger at the kit minimum.
+
+A device with fingers is turned like a single finger, so its fingers lie one above the other in the stack and its diffusion contacts alternate between its two nets. The generator joins the gates of the fingers with metal 1 over their poly contacts, and the gate lane meets that strap. The contacts of each net are joined by a vertical metal 2 bar over the device, with a via on every contact. The nets of a stack are counted from the rail, and even nets take their bar over the west end of the contacts and odd nets 0.54 um further right, so neighbouring nets never share a bar.
+
+With an odd finger count, the two end contacts belong to different nets, and the device is strapped to its neighbours on metal 1 as a single finger is. With an even count, both end contacts belong to the net nearer the rail. The bar of the far net then runs on past the end contact to a via on the next device's near contact, where the end contacts are left unstrapped. At the end of a stack it runs to a via on the middle net's metal 1 wire in the well gap. Where the next device is too narrow to hold the via, its contact's metal 1 is extended to it. A cell in which no device has fingers is drawn exactly as before fingers were added.
+
+A column whose stack reaches further than 18 um from its rail's tap gets a tie of its own, which keeps the kit's latch-up rules (LU.a and LU.b, at most 20 um from any source or drain diffusion to a tie of its well or substrate) with a margin. The tie is a tap strip beside the stack, from the rail to the far end of the stack, under a metal 1 strap joined to the rail. The middle lane moves right to make room for it. Only ring_stage_max_low has one, beside its PMOS stack, in which the seven fingers of the 2 um long PMOS source alone take 17 um.
+
+Sign-off LVS compares the total width of each device, not its finger count, because parallel fingers are merged first and the kit's netgen set-up drops `ng`. The schematic and the layout get the same count only because both read it from `illtoc::record::devices`.
+
 ## Ring stage
 
 `layout/ring_stage.tcl` draws one stage from a record. The main column holds, from VSS up, the NMOS switch (GATE), the NMOS source (VCTRL) and the inverter NMOS (IN), and from VDD down the PMOS switch (GATE_B), the PMOS source (VBP) and the inverter PMOS (IN), with OUT in the middle. A second column holds the parking device, an NMOS to VSS gated by GATE_B when the stage parks low and a PMOS to VDD gated by GATE when it parks high.
 
-IN enters on the left edge and OUT leaves on the right edge on one metal 3 track, so stages abut in a row. VCTRL, VBP, GATE and GATE_B run from edge to edge on metal 3, and the rails run from edge to edge on metal 1. Because the tracks are ordered, a stage parked low and one parked high from the same record have the same track heights and the same height, so they can alternate in a row. Place the next stage at the right edge of the previous one's bounding box. A row of ring_stage_draft_low and ring_stage_draft_high placed so was clean in the kit's DRC deck in a scratch `signoff run --only drc` outside CI, and CI will check such rows once the block is drawn.
+IN enters on the left edge and OUT leaves on the right edge on one metal 3 track, so stages abut in a row. VCTRL, VBP, GATE and GATE_B run from edge to edge on metal 3, and the rails run from edge to edge on metal 1. Because the tracks are ordered, a stage parked low and one parked high from the same record have the same track heights and the same height, so they can alternate in a row. Place the next stage at the right edge of the previous one's bounding box. A row of ring_stage_draft_low and ring_stage_draft_high placed so was clean in the kit's DRC deck in a scratch `signoff run --only drc` outside CI. A row of ring_stage_wide_low and a copy of it parked high, alternating four stages long, was clean in Magic's full DRC style and in the kit's deck, in a scratch check on the working tree on top of commit a7f7326. CI will check such rows once the block is drawn.
 
-| Cell | Record | Parks | Size (um) |
-|---|---|---|---|
-| ring_stage_draft_low | draft | low | 13.24 by 9.70 |
-| ring_stage_draft_high | draft | high | 13.44 by 9.70 |
-| ring_stage_min_high | smallest | high | 9.24 by 9.08 |
-| ring_stage_max_low | largest | low | 40.73 by 12.70 |
+| Cell | Record | Parks | Fingers (NMOS switch, PMOS switch, PMOS source) | Size (um) | Area (um2) |
+|---|---|---|---|---|---|
+| ring_stage_draft_low | draft | low | 1, 1, 1 | 13.24 by 9.70 | 132.35 |
+| ring_stage_draft_high | draft | high | 1, 1, 1 | 13.44 by 9.70 | 134.40 |
+| ring_stage_min_high | smallest | high | 1, 1, 1 | 9.24 by 9.08 | 86.67 |
+| ring_stage_max_low | largest | low | 2, 7, 7 | 13.91 by 33.44 | 469.15 |
+| ring_stage_wide_low | wide | low | 2, 3, 2 | 13.24 by 12.11 | 164.25 |
 
-The sizes are those that `make layouts` printed in `.ci/run` on a clean clone of commit 1d945fe. Sign-off reported areas of 132.35, 134.40, 86.67 and 529.55 um2 in the same run. They are a little larger than width times height, because the N-well reaches 0.3 um past the top rail.
+The wide record (`tests/cases/record_wide.tcl`) holds the stage study's starting point: a 9 um NMOS switch, a 13.5 um PMOS switch, a 6.3 um PMOS source and a 4.5 um inverter PMOS. In the largest record, the NMOS source and the inverter PMOS are two fingers as well.
 
-`layout/tspc_toggle.tcl` draws the counter's bit 0 in seven columns with fixed sizes. It is 24.03 um by 7.85 um, and sign-off gives it 195.89 um2 in the same run (see `doc/tspc_toggle.md`).
+The sizes are those that `make views` printed, and the areas those that `signoff run signoff/ring_timebase.toml --only drc,lvs,pex -j 2` reported, both on the working tree on top of commit a7f7326. The areas are a little larger than width times height, because the N-well reaches 0.3 um past the top rail. The draft and smallest cells and tspc_toggle are the same, shape for shape, as those built from commit a7f7326 (compared with `strmxor`).
+
+`layout/tspc_toggle.tcl` draws the counter's bit 0 in seven columns with fixed sizes, every device one finger. It is 24.03 um by 7.85 um, and sign-off gives it 195.89 um2 in the same run (see `doc/tspc_toggle.md`).
 
 ## Limits
 
-Every device is one finger, so a wide device makes a wide cell. The largest record has a 32 um PMOS switch and a 32 um PMOS source, and its stage is 40.7 um wide. Multi-finger devices need straps across fingers, which the column builder does not draw yet.
+Fingers stand one above the other, so a device with many fingers makes a tall stack, and a long one makes it taller still. The largest record's stage is now 13.9 um wide and 33.4 um tall, where it was 40.7 um wide with single fingers, and it needs its own well tie.
 
 The lanes on the left of the main column take about 2.7 um of width. Tracks placed at the height of a gate would save them, and the area row (a stretch row for the block) may need that later.
