@@ -1,2 +1,5 @@
 package ifneeded illtoc::record 0.1 [list source [file join $dir record.tcl]]
 package ifneeded illtoc::netlist 0.1 [list source [file join $dir netlist.tcl]]
+package ifneeded illtoc::ngspice 0.1 [list source [file join $dir ngspice.tcl]]
+package ifneeded illtoc::pool 0.1 [list source [file join $dir pool.tcl]]
+package ifneeded illtoc::ring 0.1 [list source [file join $dir ring.tcl]]

@@ -1,0 +1,234 @@
+# Starved ring decks
+
+package require illtoc::record
+package require illtoc::ngspice
+
+namespace eval ::illtoc::ring {
+    variable corners {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
+
+    # Start-up and window of a frequency run (s)
+    variable gate_at 0.2e-9
+    variable settle 3e-9
+    variable window 10e-9
+
+    # Decoupling of VBP to VDD and of VCTRL to VSS, as MOS capacitors (m)
+    variable decap_side 4e-6
+
+    # Drive of VCTRL, as every bench drives it
+    variable vctrl_ohms 10e3
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc ::illtoc::ring::fail {message} {
+    return -code error -errorcode {ILLTOC RING} "ring deck: $message"
+}
+
+proc ::illtoc::ring::option {dictionary key default} {
+    if {[dict exists $dictionary $key]} {
+        return [dict get $dictionary $key]
+    }
+    return $default
+}
+
+# Device line with the fingers the layout draws
+proc ::illtoc::ring::mos {name type drain gate source bulk width length} {
+    lassign [::illtoc::record::fingers [::illtoc::record::snap $width]] count finger
+    set total [expr {$count * $finger}]
+    return [format {X%s %s %s %s %s sg13_lv_%s w=%su l=%su ng=%d} $name $drain $gate $source $bulk $type \
+        [::illtoc::record::um $total] [::illtoc::record::um $length] $count]
+}
+
+# Bias device widths (m) from the sizing, scaled down by M. The diode is
+# `diode` times the scaled PMOS source, so the PMOS sources carry M/diode
+# times the replica's current.
+proc ::illtoc::ring::bias_devices {sizing} {
+    set minimum $::illtoc::record::min_width
+    set diode [option $sizing diode 1.0]
+    dict with sizing {
+        set result [dict create \
+            replica [list [expr {$Nsource * $Wn / $M}] $Lsource] \
+            replica_switch [list [expr {$Nswitch * $Wn / $M}] $L] \
+            diode [list [expr {$diode * $ap * $Nsource * $Wn / $M}] $Lsource] \
+            diode_switch [list [expr {$diode * $Nswitch * $a * $Wn / $M}] $L]]
+    }
+    dict for {device size} $result {
+        lassign $size width length
+        dict set result $device [list [::illtoc::record::snap [expr {max($width, $minimum)}]] $length]
+    }
+    return $result
+}
+
+# Stage subcircuit at schematic level, switches at the rails
+proc ::illtoc::ring::stage_lines {sizing} {
+    set devices [::illtoc::record::devices $sizing]
+    set lines [list ".subckt study_stage IN OUT VCTRL VBP GATE GATE_B VDD VSS"]
+    foreach {name type drain gate source bulk} {
+        psw pmos p1 GATE_B VDD VDD
+        psrc pmos p2 VBP p1 VDD
+        pinv pmos OUT IN p2 VDD
+        ninv nmos OUT IN n2 VSS
+        nsrc nmos n2 VCTRL n1 VSS
+        nsw nmos n1 GATE VSS VSS
+    } {
+        lassign [dict get $devices $name] width length
+        lappend lines [mos $name $type $drain $gate $source $bulk $width $length]
+    }
+    lappend lines ".ends study_stage"
+    return $lines
+}
+
+# Deck of the starved ring with its bias, gate drive, tap buffer and bit 0
+#
+# point holds corner, vdd, temp and vctrl, and may ask for current (ring
+# and counter supplies over whole periods) and replica (the bias replica's
+# drain margin at the operating point). The tap R0 parks low.
+proc ::illtoc::ring::deck {sizing point} {
+    variable corners
+    variable gate_at
+    variable settle
+    variable window
+    variable decap_side
+    variable vctrl_ohms
+
+    foreach key {corner vdd temp vctrl} {
+        if {![dict exists $point $key]} {
+            fail "the point has no $key"
+        }
+    }
+    foreach key {vdd temp vctrl} {
+        if {![string is double -strict [dict get $point $key]]} {
+            fail "$key '[dict get $point $key]' is not a number"
+        }
+    }
+    set corner [dict get $point corner]
+    if {![dict exists $corners $corner]} {
+        fail "corner '$corner' is not one of [dict keys $corners]"
+    }
+    variable root
+    set tspc [option $point tspc [file join $root build netlist tspc_toggle.spice]]
+    if {![file readable $tspc]} {
+        fail "bit 0 netlist $tspc is missing (make views builds it)"
+    }
+    ::illtoc::record::check [dict filter $sizing script {key value} {
+        expr {$key in $::illtoc::record::size_keys}
+    }] sizing
+    set stages [dict get $sizing N]
+    set c_node [option $sizing c_node 0]
+    set c_return [option $sizing c_return 0]
+    set counter [option $point counter 0]
+    set window [option $point window $window]
+    set step [option $point step $::illtoc::ngspice::max_step]
+    set from [expr {$gate_at + $settle}]
+    set stop [expr {$from + $window}]
+
+    set lines [list "starved ring, N $stages, [dict get $point corner] [dict get $point vdd] V [dict get $point temp] C"]
+    lappend lines ".lib cornerMOSlv.lib [dict get $corners $corner]"
+    lappend lines ".include sg13g2_stdcell.spice"
+    lappend lines ".include $tspc"
+    lappend lines ".temp [dict get $point temp]"
+    lappend lines ".param vdd=[dict get $point vdd] vctrl=[dict get $point vctrl]"
+    lappend lines {*}[stage_lines $sizing]
+
+    # Supplies and drive
+    lappend lines "vring VDDR 0 {vdd}"
+    lappend lines "vbias VDDI 0 {vdd}"
+    lappend lines "vbuffer VDDB 0 {vdd}"
+    lappend lines "vcount VDDC 0 {vdd}"
+    lappend lines "vss VSS 0 0"
+    lappend lines "vctrl VCTRL_IN 0 {vctrl}"
+    lappend lines "rctrl VCTRL_IN VCTRL $vctrl_ohms"
+    lappend lines "vgate GATE_IN 0 pwl(0 0 [expr {$gate_at - 50e-12}] 0 $gate_at {vdd})"
+    lappend lines "vreset RESET_IN 0 pwl(0 {vdd} [expr {$gate_at / 4}] {vdd} [expr {$gate_at / 2}] 0)"
+    lappend lines "xgate1 GATE_N GATE_IN VDDC VSS sg13g2_inv_1"
+    lappend lines "xgate2 GATE GATE_N VDDC VSS sg13g2_inv_2"
+    lappend lines "xgate3 GATE_B GATE VDDC VSS sg13g2_inv_2"
+    lappend lines "xreset RESET_B RESET_IN VDDC VSS sg13g2_inv_1"
+
+    # Bias branch and decoupling
+    set bias [bias_devices $sizing]
+    lassign [dict get $bias replica_switch] width length
+    lappend lines [mos rsw nmos RN1 VDDI VSS VSS $width $length]
+    lassign [dict get $bias replica] width length
+    lappend lines [mos rep nmos VBP VCTRL RN1 VSS $width $length]
+    lassign [dict get $bias diode] width length
+    lappend lines [mos dio pmos VBP VBP RP1 VDDI $width $length]
+    lassign [dict get $bias diode_switch] width length
+    lappend lines [mos dsw pmos RP1 VSS VDDI VDDI $width $length]
+    lappend lines [mos cbp pmos VDDI VBP VDDI VDDI $decap_side $decap_side]
+    lappend lines [mos cct nmos VSS VCTRL VSS VSS $decap_side $decap_side]
+
+    # Ring, parked alternately with the tap low
+    set park_width $::illtoc::record::park_width
+    set park_length $::illtoc::record::park_length
+    for {set k 0} {$k < $stages} {incr k} {
+        set input R[expr {($k + $stages - 1) % $stages}]
+        lappend lines "x$k $input R$k VCTRL VBP GATE GATE_B VDDR VSS study_stage"
+        if {$k % 2 == 0} {
+            lappend lines [mos park$k nmos R$k GATE_B VSS VSS $park_width $park_length]
+        } else {
+            lappend lines [mos park$k pmos R$k GATE VDDR VDDR $park_width $park_length]
+        }
+        set load $c_node
+        if {$k == $stages - 1} {
+            set load [expr {$load + $c_return}]
+        }
+        if {$load > 0} {
+            lappend lines "cwire$k R$k VSS $load"
+        }
+    }
+
+    # Tap buffer and counter
+    lappend lines "xtap1 TAP_B R0 VDDB VSS sg13g2_inv_1"
+    lappend lines "xtap2 CK TAP_B VDDB VSS sg13g2_inv_2"
+    lappend lines "xbit0 CK RESET_B Q0 Q0_B VDDC VSS tspc_toggle"
+    if {$counter} {
+        set clock Q0_B
+        for {set bit 1} {$bit <= 4} {incr bit} {
+            lappend lines "xbit$bit Q$bit Q${bit}_B $clock Q${bit}_B RESET_B VDDC VSS sg13g2_dfrbp_1"
+            set clock Q${bit}_B
+        }
+    }
+
+    # Control
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    if {[option $point replica 0]} {
+        lappend lines "op"
+        lappend lines "let replica_vds = @n.xrep.nsg13_lv_nmos\[vds\]"
+        lappend lines "let replica_vdss = @n.xrep.nsg13_lv_nmos\[vdss\]"
+        lappend lines "let vbp_v = v(vbp)"
+        lappend lines "print replica_vds replica_vdss vbp_v"
+        lappend lines "destroy all"
+    }
+    lappend lines "tran $step $stop 0 $step"
+    lappend lines [::illtoc::ngspice::edge_lines ring R0 "[dict get $point vdd]/2" $from $stop]
+    if {[option $point current 0]} {
+        lappend lines "meas tran ring_amps avg i(vring) from=\$&ring_first to=\$&ring_last"
+        lappend lines "meas tran bias_amps avg i(vbias) from=\$&ring_first to=\$&ring_last"
+        lappend lines "meas tran buffer_amps avg i(vbuffer) from=\$&ring_first to=\$&ring_last"
+        lappend lines "meas tran count_amps avg i(vcount) from=\$&ring_first to=\$&ring_last"
+        lappend lines "let ring_ua = -1e6 * ring_amps"
+        lappend lines "let bias_ua = -1e6 * bias_amps"
+        lappend lines "let buffer_ua = -1e6 * buffer_amps"
+        lappend lines "let count_ua = -1e6 * count_amps"
+        lappend lines "print ring_ua bias_ua buffer_ua count_ua"
+    }
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# Names a deck prints, for the driver's expect list
+proc ::illtoc::ring::names {point} {
+    set names [::illtoc::ngspice::edge_names ring]
+    if {[option $point replica 0]} {
+        lappend names replica_vds replica_vdss vbp_v
+    }
+    if {[option $point current 0]} {
+        lappend names ring_ua bias_ua buffer_ua count_ua
+    }
+    return $names
+}
+
+package provide illtoc::ring 0.1

@@ -1,0 +1,9 @@
+deck with one measure that can't be met
+v1 a 0 pulse(0 1 1n 100p 100p 1n 2n)
+r1 a 0 1k
+.control
+tran 10p 5n
+meas tran reached when v(a)=0.5 rise=1
+meas tran never when v(a)=2 rise=1
+.endc
+.end
