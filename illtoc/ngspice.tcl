@@ -108,7 +108,14 @@ proc ::illtoc::ngspice::close_run {channel} {
 # with only a warning and simulates the rest.
 proc ::illtoc::ngspice::problems {output may_fail} {
     set result {}
+
+    # Failed gmin stepping is no problem once source stepping has found
+    # the operating point, which ngspice notes
+    set stepped [regexp -line {^Note: Source stepping completed} $output]
     foreach line [split $output \n] {
+        if {$stepped && [regexp {^Warning: (Dynamic|True) gmin stepping failed\s*$} $line]} {
+            continue
+        }
         if {[regexp {^\s*[A-Za-z_][\w.]*\s*=\s*\S+(\s+from=.*)?\s*$} $line]} {
             continue
         }

@@ -16,6 +16,9 @@ namespace eval ::illtoc::record {
     variable park_width 0.15e-6
     variable park_length 0.13e-6
 
+    # Range of the control voltage (V)
+    variable vctrl_range {0.3 1.2}
+
     # Widest finger a device is drawn with
     variable finger_limit 5e-6
 }
@@ -83,6 +86,16 @@ proc ::illtoc::record::check {record {source record}} {
     }
     if {[dict get $record kit] ne $kit} {
         fail $source "key kit: '[dict get $record kit]' is not a kit this tool sizes for (only $kit)"
+    }
+
+    # Check the control voltage against its range
+    if {[dict exists $record Vctrl]} {
+        variable vctrl_range
+        lassign $vctrl_range lowest highest
+        set volts [number $source $record Vctrl]
+        if {$volts < $lowest - 1e-9 || $volts > $highest + 1e-9} {
+            fail $source "key Vctrl: $volts V is outside the VCTRL range $lowest to $highest V"
+        }
     }
 
     # Check numbers

@@ -128,7 +128,22 @@ proc ::illtoc::ring::deck {sizing point} {
     lappend lines ".include $tspc"
     lappend lines ".temp [dict get $point temp]"
     lappend lines ".param vdd=[dict get $point vdd] vctrl=[dict get $point vctrl]"
-    lappend lines {*}[stage_lines $sizing]
+
+    # Stages at schematic level, or extracted cells that hold their parking
+    set cells [option $sizing cells {}]
+    if {[llength $cells] == 0} {
+        lappend lines {*}[stage_lines $sizing]
+    } else {
+        foreach key {include low high} {
+            if {![dict exists $cells $key]} {
+                fail "the extracted cells have no $key"
+            }
+        }
+        if {![file readable [dict get $cells include]]} {
+            fail "extracted cells [dict get $cells include] are missing"
+        }
+        lappend lines ".include [dict get $cells include]"
+    }
 
     # Supplies and drive
     lappend lines "vring VDDR 0 {vdd}"
@@ -163,10 +178,14 @@ proc ::illtoc::ring::deck {sizing point} {
     set park_length $::illtoc::record::park_length
     for {set k 0} {$k < $stages} {incr k} {
         set input R[expr {($k + $stages - 1) % $stages}]
-        lappend lines "x$k $input R$k VCTRL VBP GATE GATE_B VDDR VSS study_stage"
-        if {$k % 2 == 0} {
+        set parking [expr {$k % 2 == 0 ? "low" : "high"}]
+        if {[llength $cells] > 0} {
+            lappend lines "x$k $input R$k VCTRL VBP GATE GATE_B VDDR VSS [dict get $cells $parking]"
+        } elseif {$parking eq "low"} {
+            lappend lines "x$k $input R$k VCTRL VBP GATE GATE_B VDDR VSS study_stage"
             lappend lines [mos park$k nmos R$k GATE_B VSS VSS $park_width $park_length]
         } else {
+            lappend lines "x$k $input R$k VCTRL VBP GATE GATE_B VDDR VSS study_stage"
             lappend lines [mos park$k pmos R$k GATE VDDR VDDR $park_width $park_length]
         }
         set load $c_node

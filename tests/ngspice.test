@@ -68,6 +68,14 @@ test ngspice-garbled-value {a value that is not a number raises an error} -body 
     list $status $code [string match "*'garbled' for ratio*" $message]
 } -result {error value 1}
 
+test ngspice-gmin-then-source {failed gmin stepping is no problem when source stepping completed} -body {
+    ::illtoc::ngspice::problems "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n" {}
+} -result {}
+
+test ngspice-gmin-alone {failed gmin stepping without a completed source stepping is a problem} -body {
+    ::illtoc::ngspice::problems "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n" {}
+} -result {{Warning: Dynamic gmin stepping failed} {Warning: source stepping failed}}
+
 # Missing and broken programs
 test ngspice-no-binary {with PATH emptied, the driver raises an error and runs nothing} -setup {
     set path $::env(PATH)

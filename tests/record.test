@@ -129,6 +129,22 @@ test record-unknown {a key that no record holds is refused} -body {
     refusal unknown_key
 } -match glob -result {*key Wp is not a record key}
 
+test record-vctrl-high {Vctrl 5 mV above 1.2 V is refused} -body {
+    refusal vctrl_high
+} -match glob -result {*key Vctrl: 1.205 V is outside the VCTRL range 0.3 to 1.2 V}
+
+test record-vctrl-low {Vctrl 5 mV below 0.3 V is refused} -body {
+    refusal vctrl_low
+} -match glob -result {*key Vctrl: 0.295 V is outside the VCTRL range 0.3 to 1.2 V}
+
+test record-vctrl-garbled {a garbled Vctrl is named} -body {
+    refusal vctrl_garbled
+} -match glob -result {*key Vctrl: '0.615V' is not a number}
+
+test record-vctrl-top {Vctrl at the top of the range loads} -body {
+    dict get [::illtoc::record::read [case vctrl_top]] Vctrl
+} -result 1.2
+
 test record-not-dict {a file that is not a dict is refused} -body {
     refusal not_a_dict
 } -match glob -result {*not a Tcl dict}
