@@ -109,11 +109,16 @@ proc ::illtoc::ngspice::close_run {channel} {
 proc ::illtoc::ngspice::problems {output may_fail} {
     set result {}
 
-    # Failed gmin stepping is no problem once source stepping has found
-    # the operating point, which ngspice notes
-    set stepped [regexp -line {^Note: Source stepping completed} $output]
+    # A failed gmin step is no problem once source stepping found the
+    # operating point, and a failed source step none once the transient
+    # operating point did, as ngspice notes
+    set sourced [regexp -line {^Note: Source stepping completed} $output]
+    set ramped [regexp -line {^Note: Transient op finished successfully} $output]
     foreach line [split $output \n] {
-        if {$stepped && [regexp {^Warning: (Dynamic|True) gmin stepping failed\s*$} $line]} {
+        if {($sourced || $ramped) && [regexp {^Warning: (Dynamic|True) gmin stepping failed\s*$} $line]} {
+            continue
+        }
+        if {$ramped && [regexp {^Warning: source stepping failed\s*$} $line]} {
             continue
         }
         if {[regexp {^\s*[A-Za-z_][\w.]*\s*=\s*\S+(\s+from=.*)?\s*$} $line]} {

@@ -76,6 +76,10 @@ test ngspice-gmin-alone {failed gmin stepping without a completed source steppin
     ::illtoc::ngspice::problems "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n" {}
 } -result {{Warning: Dynamic gmin stepping failed} {Warning: source stepping failed}}
 
+test ngspice-steps-then-transient-op {failed gmin and source stepping are no problem when the transient operating point was found} -body {
+    ::illtoc::ngspice::problems "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n" {}
+} -result {}
+
 # Missing and broken programs
 test ngspice-no-binary {with PATH emptied, the driver raises an error and runs nothing} -setup {
     set path $::env(PATH)
