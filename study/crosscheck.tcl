@@ -8,6 +8,7 @@ package require illtoc::record
 package require illtoc::ring
 package require illtoc::pool
 source [file join $root study load.tcl]
+source [file join $root study measure.tcl]
 
 set ::env(PDK) ihp-sg13g2
 if {![info exists ::env(PDK_ROOT)]} {
@@ -34,11 +35,7 @@ foreach cell $cells {
 }
 close $channel
 
-set commit [string trim [exec git rev-parse --short HEAD]]
-if {[string trim [exec git status --porcelain -- illtoc layout xschem sizing study/attempts {*}[glob study/*.tcl]]] ne ""} {
-    append commit " with uncommitted changes"
-}
-set run "study/crosscheck.tcl on $commit, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+set run [::study::run_name study/crosscheck.tcl sizing]
 puts "crosscheck: run $run"
 
 # Lump the low cell's IN and OUT wiring on every node of the schematic

@@ -27,6 +27,36 @@ proc ::study::say {text} {
     flush stdout
 }
 
+# Tcl dict of a study file, without its comment lines
+proc ::study::read_dict {path} {
+    if {![file readable $path]} {
+        return -code error "no file $path"
+    }
+    set channel [open $path r]
+    set body {}
+    foreach line [split [read $channel] \n] {
+        if {![string match "#*" [string trimleft $line]]} {
+            append body $line \n
+        }
+    }
+    close $channel
+    if {[catch {dict size $body}]} {
+        return -code error "$path is not a Tcl dict"
+    }
+    return $body
+}
+
+# Name of a run, with the commit it ran on and whether the sources
+# that make its figures differed from that commit
+proc ::study::run_name {command args} {
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    set sources [list illtoc layout xschem study/attempts {*}[glob study/*.tcl] {*}$args]
+    if {[string trim [exec git status --porcelain -- {*}$sources]] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return "$command on $commit, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+}
+
 proc ::study::volts {value} {
     return [format %.3f $value]
 }

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root illtoc]
 package require illtoc::record
+source [file join $root study measure.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh study/record.tcl ATTEMPT CANDIDATE (from study/results/ATTEMPT.tcl)"
@@ -12,18 +13,7 @@ if {[llength $argv] != 2} {
 }
 lassign $argv attempt name
 set source [file join study results $attempt.tcl]
-if {![file readable $source]} {
-    puts stderr "record: no results $source"
-    exit 1
-}
-set channel [open $source r]
-set body {}
-foreach line [split [read $channel] \n] {
-    if {![string match "#*" [string trimleft $line]]} {
-        append body $line \n
-    }
-}
-close $channel
+set body [::study::read_dict $source]
 foreach key [list run [list $name sizing] [list $name load] [list $name figures null vctrl]] {
     if {![dict exists $body {*}$key]} {
         puts stderr "record: $source has no $key"

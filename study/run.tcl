@@ -22,15 +22,8 @@ if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
 
-# Read the attempt, dropping comment lines
-set channel [open $source r]
-set body {}
-foreach line [split [read $channel] \n] {
-    if {![string match "#*" [string trimleft $line]]} {
-        append body $line \n
-    }
-}
-close $channel
+# Read the attempt
+set body [::study::read_dict $source]
 foreach key {title load defaults candidates} {
     if {![dict exists $body $key]} {
         puts stderr "study: $source has no $key"
@@ -39,12 +32,8 @@ foreach key {title load defaults candidates} {
 }
 
 # Name the run
-set commit [string trim [exec git rev-parse --short HEAD]]
-if {[string trim [exec git status --porcelain -- illtoc layout xschem study/attempts {*}[glob study/*.tcl]]] ne ""} {
-    append commit " with uncommitted changes"
-}
 set started [clock seconds]
-set run "study/run.tcl $attempt on $commit, [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+set run [::study::run_name "study/run.tcl $attempt"]
 ::study::say "run $run"
 set ::study::folder [file join build study runs $attempt]
 

@@ -6,6 +6,7 @@ cd $root
 lappend auto_path [file join $root illtoc]
 package require illtoc::ring
 package require illtoc::pool
+source [file join $root study measure.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh study/step.tcl ATTEMPT CANDIDATE (from study/results/ATTEMPT.tcl)"
@@ -13,25 +14,14 @@ if {[llength $argv] != 2} {
 }
 lassign $argv attempt name
 set source [file join study results $attempt.tcl]
-set channel [open $source r]
-set body {}
-foreach line [split [read $channel] \n] {
-    if {![string match "#*" [string trimleft $line]]} {
-        append body $line \n
-    }
-}
-close $channel
+set body [::study::read_dict $source]
 if {![dict exists $body $name figures vctrl_1ghz]} {
     puts stderr "step: $source has no trimmed VCTRL for $name"
     exit 2
 }
 set sizing [dict get $body $name sizing]
 set volts [dict get $body $name figures vctrl_1ghz]
-set commit [string trim [exec git rev-parse --short HEAD]]
-if {[string trim [exec git status --porcelain -- illtoc study/attempts {*}[glob study/*.tcl]]] ne ""} {
-    append commit " with uncommitted changes"
-}
-set run "study/step.tcl $attempt $name on $commit, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+set run [::study::run_name "study/step.tcl $attempt $name"]
 puts "step: run $run"
 
 # Run every step and its half side by side
