@@ -16,7 +16,7 @@ STAGES := ring_stage_draft_low:tests/cases/record_draft.tcl:low \
           ring_stage_draft_high:tests/cases/record_draft.tcl:high \
           ring_stage_min_high:tests/cases/record_min.tcl:high \
           ring_stage_max_low:tests/cases/record_max.tcl:low \
-          ring_stage_wide_low:tests/cases/record_wide.tcl:low
+          ring_stage_wide_low:tests/cases/record_wide.tcl:low  ring_stage_low:sizing/ring_timebase.tcl:low  ring_stage_high:sizing/ring_timebase.tcl:high
 STAGE_CELLS := $(foreach stage,$(STAGES),$(word 1,$(subst :, ,$(stage))))
 CELLS := $(STAGE_CELLS) tspc_toggle
 
