@@ -417,6 +417,7 @@ proc ::study::at_vctrl {candidates volts_of} {
             f_ghz [format %.4f [expr {$f27 / 1e9}]] \
             drift_pct [format %+.2f [expr {100 * ([dict get $runs given_temp_$hot hz] / [dict get $runs given_temp_$cold hz] - 1)}]] \
             supply_signed_pct [format %+.2f [expr {100 * ([lindex $values end] - [lindex $values 0]) / $f27}]] \
+            supply_pct [format %.2f [expr {100 * ([max $values] - [min $values]) / $f27}]] \
             current_ua [format %.1f [expr {[dict get $runs given_temp_27 ring_ua] + [dict get $runs given_temp_27 bias_ua] + [dict get $runs given_temp_27 buffer_ua]}]] \
             reach_$hot [format %.3f [expr {[dict get $runs given_reach_$hot hz] / $f27}]]]
     }

@@ -14,15 +14,15 @@ if {[llength $argv] != 2} {
 lassign $argv attempt name
 set source [file join study results $attempt.tcl]
 set body [::study::read_dict $source]
-foreach key [list run [list $name sizing] [list $name load] [list $name figures null vctrl]] {
+foreach key [list run [list candidates $name sizing] [list candidates $name load] [list candidates $name figures null vctrl]] {
     if {![dict exists $body {*}$key]} {
         puts stderr "record: $source has no $key"
         exit 1
     }
 }
-set sizing [dict get $body $name sizing]
-set load [dict get $body $name load]
-set figures [dict get $body $name figures]
+set sizing [dict get $body candidates $name sizing]
+set load [dict get $body candidates $name load]
+set figures [dict get $body candidates $name figures]
 
 # The reader knows no study-only key, so a candidate that needs one can't
 # become the block's record

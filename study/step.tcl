@@ -15,12 +15,12 @@ if {[llength $argv] != 2} {
 lassign $argv attempt name
 set source [file join study results $attempt.tcl]
 set body [::study::read_dict $source]
-if {![dict exists $body $name figures vctrl_1ghz]} {
+if {![dict exists $body candidates $name figures vctrl_1ghz]} {
     puts stderr "step: $source has no trimmed VCTRL for $name"
     exit 2
 }
-set sizing [dict get $body $name sizing]
-set volts [dict get $body $name figures vctrl_1ghz]
+set sizing [dict get $body candidates $name sizing]
+set volts [dict get $body candidates $name figures vctrl_1ghz]
 set run [::study::run_name "study/step.tcl $attempt $name"]
 puts "step: run $run"
 
