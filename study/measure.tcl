@@ -126,6 +126,86 @@ proc ::study::null_points {names volts_of} {
     return $points
 }
 
+# First step of a VCTRL grid where the drift falls through zero, as
+# {low drift high drift}, or an empty list. points are {volts drift} in
+# rising VCTRL, and a point where a temperature stalled has an empty
+# drift, so it ends no bracket.
+proc ::study::bracket {points} {
+    set previous {}
+    foreach point $points {
+        lassign $point volts value
+        if {$value ne "" && ![string is double -strict $value]} {
+            return -code error "drift '$value' at $volts V is not a number"
+        }
+        if {$value ne "" && [llength $previous] == 2 && [lindex $previous 1] > 0 && $value <= 0} {
+            return [list {*}$previous $volts $value]
+        }
+        set previous [expr {$value eq "" ? {} : $point}]
+    }
+    return {}
+}
+
+# Middle of a bracket on the resolution grid, or an empty string once
+# the bracket is one grid step wide
+proc ::study::middle {bracket} {
+    variable resolution
+    lassign $bracket low - high -
+    if {$high - $low <= $resolution * 1.5} {
+        return ""
+    }
+    return [volts [expr {round(($low + $high) / 2 / $resolution) * $resolution}]]
+}
+
+# Bracket kept on the side where the drift still changes sign
+proc ::study::narrow {bracket middle value} {
+    lassign $bracket low low_value high high_value
+    if {![string is double -strict $value]} {
+        return -code error "drift '$value' at $middle V is not a number"
+    }
+    if {$middle <= $low || $middle >= $high} {
+        return -code error "$middle V is not inside the bracket $low to $high V"
+    }
+    if {$value > 0} {
+        return [list $middle $value $high $high_value]
+    }
+    return [list $low $low_value $middle $value]
+}
+
+# Null of a final bracket, the end with the smaller drift, and the
+# crossing interpolated between the ends
+proc ::study::null_of {bracket} {
+    lassign $bracket low low_value high high_value
+    if {!($low_value > 0 && $high_value <= 0)} {
+        return -code error "drifts $low_value and $high_value do not bracket a null"
+    }
+    set null [expr {abs($low_value) <= abs($high_value) ? $low : $high}]
+    set crossing [expr {$low + ($high - $low) * $low_value / ($low_value - $high_value)}]
+    return [list [volts $null] [format %.4f $crossing]]
+}
+
+# Spread of frequencies over a reference, (max - min) / reference in %
+proc ::study::spread {values reference} {
+    if {[llength $values] < 2} {
+        return -code error "a spread needs two frequencies or more, not [llength $values]"
+    }
+    foreach value [concat $values [list $reference]] {
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "frequency '$value' is not a positive number"
+        }
+    }
+    return [format %.2f [expr {100 * ([max $values] - [min $values]) / $reference}]]
+}
+
+# The two trim points nearest the target frequency, nearest first. A trim
+# point is {vctrl f ...}.
+proc ::study::nearest {trims target} {
+    if {[llength $trims] < 2} {
+        return -code error "an interpolation needs two trim points, not [llength $trims]"
+    }
+    set ranked [lsort -real -index 0 [lmap trim $trims {list [expr {abs([lindex $trim 1] / $target - 1)}] $trim}]]
+    return [list [lindex $ranked 0 1] [lindex $ranked 1 1]]
+}
+
 # Temperature null of every candidate, to the resolution. The drift falls
 # through zero as VCTRL rises past the null, and only a bracket where both
 # temperatures oscillate at both ends is used.
@@ -142,17 +222,12 @@ proc ::study::nulls {candidates} {
     set results [batch $candidates [null_points $names $volts_of] "null grid"]
     set brackets [dict create]
     foreach name $names {
-        set previous ""
-        foreach volts $grid {
-            set value [drift $results $name $volts]
-            if {$value ne "" && $previous ne "" && [lindex $previous 1] > 0 && $value <= 0} {
-                dict set brackets $name [list [lindex $previous 0] [lindex $previous 1] $volts $value]
-                break
-            }
-            set previous [expr {$value eq "" ? "" : [list $volts $value]}]
-        }
-        if {![dict exists $brackets $name]} {
+        set points [lmap volts $grid {list $volts [drift $results $name $volts]}]
+        set bracket [bracket $points]
+        if {[llength $bracket] == 0} {
             say "$name: no temperature null between [lindex $grid 0] and [lindex $grid end] V"
+        } else {
+            dict set brackets $name $bracket
         }
     }
 
@@ -160,10 +235,9 @@ proc ::study::nulls {candidates} {
     while 1 {
         set volts_of [dict create]
         dict for {name bracket} $brackets {
-            lassign $bracket low - high -
-            if {$high - $low > $resolution * 1.5} {
-                set middle [expr {round(($low + $high) / 2 / $resolution) * $resolution}]
-                dict set volts_of $name [list [volts $middle]]
+            set middle [middle $bracket]
+            if {$middle ne ""} {
+                dict set volts_of $name [list $middle]
             }
         }
         if {[dict size $volts_of] == 0} break
@@ -171,14 +245,11 @@ proc ::study::nulls {candidates} {
         dict for {name list} $volts_of {
             set middle [lindex $list 0]
             set value [drift $step $name $middle]
-            lassign [dict get $brackets $name] low low_value high high_value
             if {$value eq ""} {
                 say "$name: a temperature stalls at $middle V inside the bracket"
                 dict unset brackets $name
-            } elseif {$value > 0} {
-                dict set brackets $name [list $middle $value $high $high_value]
             } else {
-                dict set brackets $name [list $low $low_value $middle $value]
+                dict set brackets $name [narrow [dict get $brackets $name] $middle $value]
             }
         }
     }
@@ -187,11 +258,9 @@ proc ::study::nulls {candidates} {
     set nulls [dict create]
     dict for {name bracket} $brackets {
         lassign $bracket low low_value high high_value
-        set null [expr {abs($low_value) <= abs($high_value) ? $low : $high}]
-        set crossing [expr {$low + ($high - $low) * $low_value / ($low_value - $high_value)}]
-        dict set nulls $name [dict create vctrl [volts $null] crossing [format %.4f $crossing] \
-            bracket [list [volts $low] [volts $high]] drift [list $low_value $high_value]]
-        say "$name: null at [volts $null] V (crossing [format %.4f $crossing] V)"
+        lassign [null_of $bracket] null crossing
+        dict set nulls $name [dict create vctrl $null crossing $crossing  bracket [list [volts $low] [volts $high]] drift [list $low_value $high_value]]
+        say "$name: null at $null V (crossing $crossing V)"
     }
     return $nulls
 }
@@ -257,7 +326,7 @@ proc ::study::figures {candidates nulls} {
         }
         set f27 [::illtoc::ngspice::hz $reference]
         dict set entry f_null_ghz [format %.4f [expr {$f27 / 1e9}]]
-        dict set entry spread_pct [format %.2f [expr {100 * ([max $values] - [min $values]) / $f27}]]
+        dict set entry spread_pct [spread $values $f27]
         dict set entry temps $values
 
         # Change over the supply
@@ -266,7 +335,7 @@ proc ::study::figures {candidates nulls} {
             set key [expr {$vdd == 1.2 ? {temp 27} : [list vdd $vdd]}]
             lappend values [::illtoc::ngspice::hz [dict get $run $key]]
         }
-        dict set entry supply_pct [format %.2f [expr {100 * ([max $values] - [min $values]) / $f27}]]
+        dict set entry supply_pct [spread $values $f27]
         dict set entry supply_signed_pct [format %+.2f [expr {100 * ([lindex $values end] - [lindex $values 0]) / $f27}]]
         dict set entry supplies $values
         set low_supply [dict get $run {vdd 1.08}]
@@ -319,11 +388,11 @@ proc ::study::trim {candidates figures} {
         set points {}
         dict for {name entry} $figures {
             if {![dict exists $entry trims]} continue
-            set trims [lsort -real -index 1 [dict get $entry trims]]
+            set trims [dict get $entry trims]
             if {[trimmed $trims]} continue
-            set nearest [lsort -real -index 0 [lmap trim $trims {list [expr {abs([lindex $trim 1] / $target - 1)}] $trim}]]
-            lassign [lindex $nearest 0 1] v1 f1
-            lassign [lindex $nearest 1 1] v2 f2
+            lassign [nearest $trims $target] nearest second
+            lassign $nearest v1 f1
+            lassign $second v2 f2
             if {$f1 == $f2} continue
             set volts [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
             if {$volts < 0.3 || $volts > 1.2} {
@@ -355,9 +424,9 @@ proc ::study::trim {candidates figures} {
     dict for {name entry} $figures {
         if {![dict exists $entry trims]} continue
         set trims [dict get $entry trims]
-        set nearest [lsort -real -index 0 [lmap trim $trims {list [expr {abs([lindex $trim 1] / $target - 1)}] $trim}]]
-        lassign [lindex $nearest 0 1] v1 f1 ring1 bias1 buffer1 count1
-        lassign [lindex $nearest 1 1] v2 f2 ring2 bias2 buffer2 count2
+        lassign [nearest $trims $target] nearest second
+        lassign $nearest v1 f1 ring1 bias1 buffer1 count1
+        lassign $second v2 f2 ring2 bias2 buffer2 count2
         set share [expr {$f1 == $f2 ? 0 : ($target - $f1) / ($f2 - $f1)}]
         foreach key {ring bias buffer count} {
             set value [expr {[set ${key}1] + $share * ([set ${key}2] - [set ${key}1])}]
@@ -417,7 +486,7 @@ proc ::study::at_vctrl {candidates volts_of} {
             f_ghz [format %.4f [expr {$f27 / 1e9}]] \
             drift_pct [format %+.2f [expr {100 * ([dict get $runs given_temp_$hot hz] / [dict get $runs given_temp_$cold hz] - 1)}]] \
             supply_signed_pct [format %+.2f [expr {100 * ([lindex $values end] - [lindex $values 0]) / $f27}]] \
-            supply_pct [format %.2f [expr {100 * ([max $values] - [min $values]) / $f27}]] \
+            supply_pct [spread $values $f27] \
             current_ua [format %.1f [expr {[dict get $runs given_temp_27 ring_ua] + [dict get $runs given_temp_27 bias_ua] + [dict get $runs given_temp_27 buffer_ua]}]] \
             reach_$hot [format %.3f [expr {[dict get $runs given_reach_$hot hz] / $f27}]]]
     }
