@@ -8,7 +8,10 @@ namespace eval ::illtoc::ring {
 
     # Start-up and window of a frequency run (s)
     variable gate_at 0.2e-9
-    variable settle 3e-9
+
+    # VBP settles through its decoupling capacitor for about 10 ns after
+    # GATE rises, so the window opens 13 ns after it
+    variable settle 13e-9
     variable window 10e-9
 
     # Decoupling of VBP to VDD and of VCTRL to VSS, as MOS capacitors (m)
@@ -59,6 +62,77 @@ proc ::illtoc::ring::bias_devices {sizing} {
     return $result
 }
 
+# Bias branch on VDDI, with VBP decoupled to VDDI and VCTRL to VSS
+proc ::illtoc::ring::bias_lines {sizing} {
+    variable decap_side
+    set bias [bias_devices $sizing]
+    set lines {}
+    lassign [dict get $bias replica_switch] width length
+    lappend lines [mos rsw nmos RN1 VDDI VSS VSS $width $length]
+    lassign [dict get $bias replica] width length
+    lappend lines [mos rep nmos VBP VCTRL RN1 VSS $width $length]
+    lassign [dict get $bias diode] width length
+    lappend lines [mos dio pmos VBP VBP RP1 VDDI $width $length]
+    lassign [dict get $bias diode_switch] width length
+    lappend lines [mos dsw pmos RP1 VSS VDDI VDDI $width $length]
+    lappend lines [mos cbp pmos VDDI VBP VDDI VDDI $decap_side $decap_side]
+    lappend lines [mos cct nmos VSS VCTRL VSS VSS $decap_side $decap_side]
+    return $lines
+}
+
+# Check a point's corner and numbers, and the sizing's record keys
+proc ::illtoc::ring::check {sizing point} {
+    variable corners
+    foreach key {corner vdd temp vctrl} {
+        if {![dict exists $point $key]} {
+            fail "the point has no $key"
+        }
+    }
+    foreach key {vdd temp vctrl} {
+        if {![string is double -strict [dict get $point $key]]} {
+            fail "$key '[dict get $point $key]' is not a number"
+        }
+    }
+    if {![dict exists $corners [dict get $point corner]]} {
+        fail "corner '[dict get $point corner]' is not one of [dict keys $corners]"
+    }
+    ::illtoc::record::check [dict filter $sizing script {key value} {
+        expr {$key in $::illtoc::record::size_keys}
+    }] sizing
+}
+
+# Deck of the bias branch alone, which prints the replica's drain-source
+# and saturation voltages and VBP at the operating point. The ring stays
+# out, since its operating point at ss and -20 C does not always converge.
+proc ::illtoc::ring::replica_deck {sizing point} {
+    variable corners
+    variable vctrl_ohms
+    check $sizing $point
+    set lines [list "bias replica, [dict get $point corner] [dict get $point vdd] V [dict get $point temp] C"]
+    lappend lines ".lib cornerMOSlv.lib [dict get $corners [dict get $point corner]]"
+    lappend lines ".temp [dict get $point temp]"
+    lappend lines ".param vdd=[dict get $point vdd] vctrl=[dict get $point vctrl]"
+    lappend lines "vbias VDDI 0 {vdd}"
+    lappend lines "vss VSS 0 0"
+    lappend lines "vctrl VCTRL_IN 0 {vctrl}"
+    lappend lines "rctrl VCTRL_IN VCTRL $vctrl_ohms"
+    lappend lines {*}[bias_lines $sizing]
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "op"
+    lappend lines "let replica_vds = @n.xrep.nsg13_lv_nmos\[vds\]"
+    lappend lines "let replica_vdss = @n.xrep.nsg13_lv_nmos\[vdss\]"
+    lappend lines "let vbp_v = v(vbp)"
+    lappend lines "print replica_vds replica_vdss vbp_v"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+proc ::illtoc::ring::replica_names {} {
+    return {replica_vds replica_vdss vbp_v}
+}
+
 # Stage subcircuit at schematic level, switches at the rails
 proc ::illtoc::ring::stage_lines {sizing} {
     set devices [::illtoc::record::devices $sizing]
@@ -80,39 +154,23 @@ proc ::illtoc::ring::stage_lines {sizing} {
 
 # Deck of the starved ring with its bias, gate drive, tap buffer and bit 0
 #
-# point holds corner, vdd, temp and vctrl, and may ask for current (ring
-# and counter supplies over whole periods) and replica (the bias replica's
-# drain margin at the operating point). The tap R0 parks low.
+# point holds corner, vdd, temp and vctrl, and may ask for current (ring,
+# bias, buffer and counter supplies over whole periods). The tap R0 parks
+# low.
 proc ::illtoc::ring::deck {sizing point} {
     variable corners
     variable gate_at
     variable settle
     variable window
-    variable decap_side
     variable vctrl_ohms
-
-    foreach key {corner vdd temp vctrl} {
-        if {![dict exists $point $key]} {
-            fail "the point has no $key"
-        }
-    }
-    foreach key {vdd temp vctrl} {
-        if {![string is double -strict [dict get $point $key]]} {
-            fail "$key '[dict get $point $key]' is not a number"
-        }
-    }
-    set corner [dict get $point corner]
-    if {![dict exists $corners $corner]} {
-        fail "corner '$corner' is not one of [dict keys $corners]"
-    }
     variable root
+
+    check $sizing $point
+    set corner [dict get $point corner]
     set tspc [option $point tspc [file join $root build netlist tspc_toggle.spice]]
     if {![file readable $tspc]} {
         fail "bit 0 netlist $tspc is missing (make views builds it)"
     }
-    ::illtoc::record::check [dict filter $sizing script {key value} {
-        expr {$key in $::illtoc::record::size_keys}
-    }] sizing
     set stages [dict get $sizing N]
     set c_node [option $sizing c_node 0]
     set c_return [option $sizing c_return 0]
@@ -161,17 +219,7 @@ proc ::illtoc::ring::deck {sizing point} {
     lappend lines "xreset RESET_B RESET_IN VDDC VSS sg13g2_inv_1"
 
     # Bias branch and decoupling
-    set bias [bias_devices $sizing]
-    lassign [dict get $bias replica_switch] width length
-    lappend lines [mos rsw nmos RN1 VDDI VSS VSS $width $length]
-    lassign [dict get $bias replica] width length
-    lappend lines [mos rep nmos VBP VCTRL RN1 VSS $width $length]
-    lassign [dict get $bias diode] width length
-    lappend lines [mos dio pmos VBP VBP RP1 VDDI $width $length]
-    lassign [dict get $bias diode_switch] width length
-    lappend lines [mos dsw pmos RP1 VSS VDDI VDDI $width $length]
-    lappend lines [mos cbp pmos VDDI VBP VDDI VDDI $decap_side $decap_side]
-    lappend lines [mos cct nmos VSS VCTRL VSS VSS $decap_side $decap_side]
+    lappend lines {*}[bias_lines $sizing]
 
     # Ring, parked alternately with the tap low
     set park_width $::illtoc::record::park_width
@@ -212,14 +260,6 @@ proc ::illtoc::ring::deck {sizing point} {
     # Control
     lappend lines ".control"
     lappend lines "set num_threads=1"
-    if {[option $point replica 0]} {
-        lappend lines "op"
-        lappend lines "let replica_vds = @n.xrep.nsg13_lv_nmos\[vds\]"
-        lappend lines "let replica_vdss = @n.xrep.nsg13_lv_nmos\[vdss\]"
-        lappend lines "let vbp_v = v(vbp)"
-        lappend lines "print replica_vds replica_vdss vbp_v"
-        lappend lines "destroy all"
-    }
     lappend lines "tran $step $stop 0 $step"
     lappend lines [::illtoc::ngspice::edge_lines ring R0 "[dict get $point vdd]/2" $from $stop]
     if {[option $point current 0]} {
@@ -241,9 +281,6 @@ proc ::illtoc::ring::deck {sizing point} {
 # Names a deck prints, for the driver's expect list
 proc ::illtoc::ring::names {point} {
     set names [::illtoc::ngspice::edge_names ring]
-    if {[option $point replica 0]} {
-        lappend names replica_vds replica_vdss vbp_v
-    }
     if {[option $point current 0]} {
         lappend names ring_ua bias_ua buffer_ua count_ua
     }

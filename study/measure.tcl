@@ -265,6 +265,31 @@ proc ::study::nulls {candidates} {
     return $nulls
 }
 
+# Replica margin of every candidate at tt, 1.08 V, 27 C and its null, as
+# drain-source minus saturation voltage (V), or a reason it has none
+proc ::study::replicas {candidates nulls} {
+    variable folder
+    set jobs {}
+    dict for {name null} $nulls {
+        set point [dict create corner tt vdd 1.08 temp 27 vctrl [dict get $null vctrl]]
+        lappend jobs [dict create name $name folder [file join $folder $name replica] \
+            deck [::illtoc::ring::replica_deck [dict get $candidates $name sizing] $point] \
+            expect [::illtoc::ring::replica_names]]
+    }
+    set results [::illtoc::pool::run $jobs]
+    set margins [dict create]
+    dict for {name result} $results {
+        lassign $result status values
+        if {$status ne "ok"} {
+            say "$name replica failed: $values"
+            dict set margins $name "failed"
+            continue
+        }
+        dict set margins $name [format %.3f [expr {[dict get $values replica_vds] - [dict get $values replica_vdss]}]]
+    }
+    return $margins
+}
+
 # Figures of every candidate at its null
 proc ::study::figures {candidates nulls} {
     variable temps
@@ -288,9 +313,6 @@ proc ::study::figures {candidates nulls} {
         foreach vdd $supplies {
             if {$vdd == 1.2} continue
             set point [dict create corner tt vdd $vdd temp 27 vctrl $volts]
-            if {$vdd == 1.08} {
-                dict set point replica 1
-            }
             lappend points [list $name [list vdd $vdd] $point]
         }
         foreach temp [list $hot $cold] {
@@ -301,6 +323,7 @@ proc ::study::figures {candidates nulls} {
             [dict create corner tt vdd 1.2 temp 27 vctrl [volts [expr {$volts + 0.02}]] current 1 counter 1]]
     }
     set results [batch $candidates $points "figures at the null"]
+    set margins [replicas $candidates $nulls]
 
     set figures [dict create]
     dict for {name null} $nulls {
@@ -338,8 +361,7 @@ proc ::study::figures {candidates nulls} {
         dict set entry supply_pct [spread $values $f27]
         dict set entry supply_signed_pct [format %+.2f [expr {100 * ([lindex $values end] - [lindex $values 0]) / $f27}]]
         dict set entry supplies $values
-        set low_supply [dict get $run {vdd 1.08}]
-        dict set entry replica_margin_v [format %.3f [expr {[dict get $low_supply replica_vds] - [dict get $low_supply replica_vdss]}]]
+        dict set entry replica_margin_v [dict get $margins $name]
 
         # Reach and the low end
         foreach temp [list $hot $cold] {

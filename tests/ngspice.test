@@ -177,6 +177,29 @@ test ngspice-ring-running {the same ring at VCTRL 0.65 V and 27 C runs near 1 GH
     list [dict get $result state] [expr {abs([dict get $result hz] / 1e9 - 1) < 0.2}]
 } -result {oscillating 1}
 
+# Bias replica of the block record
+#
+# The replica's drain is VBP and its source sits on the replica switch,
+# so its drain-source voltage must be VBP less the switch's small drop.
+set record [::illtoc::record::read [file join $root sizing ring_timebase.tcl]]
+
+test ngspice-replica-drop {the replica's drain-source voltage is VBP less under 30 mV of switch drop} -body {
+    set point [dict create corner tt vdd 1.08 temp 27 vctrl [dict get $record Vctrl]]
+    set values [::illtoc::ngspice::run [file join $folders replica_tt] [::illtoc::ring::replica_deck $record $point] \
+        -expect [::illtoc::ring::replica_names]]
+    say "replica at tt, 1.08 V, 27 C: $values"
+    set drop [expr {[dict get $values vbp_v] - [dict get $values replica_vds]}]
+    list [expr {$drop > 0 && $drop < 0.03}] [expr {[dict get $values replica_vds] > [dict get $values replica_vdss]}]
+} -result {1 1}
+
+test ngspice-replica-ss-cold {the replica's operating point at ss, 1.08 V, -20 C comes back with numbers} -body {
+    set point [dict create corner ss vdd 1.08 temp -20 vctrl [dict get $record Vctrl]]
+    set values [::illtoc::ngspice::run [file join $folders replica_ss] [::illtoc::ring::replica_deck $record $point] \
+        -expect [::illtoc::ring::replica_names]]
+    say "replica at ss, 1.08 V, -20 C: $values"
+    string is double -strict [dict get $values replica_vds]
+} -result 1
+
 # Pool
 test pool-side-by-side {three jobs on two cores each come back under their own name} -body {
     set jobs {}
