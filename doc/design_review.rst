@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (Illtoc architecture) was reviewed before any design work by reviewers who had only the requirements and the plan, and a second set of cases was raised later against the same plan. This table keeps each failing case, what the plan does about it and the test or run that covers it. A row is closed only when its test exists and runs in CI. Severity is the review's.
+The plan (Illtoc architecture) was reviewed before any design work by reviewers who had only the requirements and the plan, and a second set of cases was raised later against the same plan. The tables keep each failing case, what the plan does about it and the test or run that covers it. A row is closed only when the test or run that covers it exists: a test must run in CI, and a study run must be named in ``doc/topology_study.md``. Severity is the review's.
 
 First review
 ------------
@@ -20,13 +20,13 @@ First review
      - Supply row. Trial sizings changed frequency by +25 % to +48 % over VDD 1.08 to 1.32 V at fixed VCTRL, against 15 %. Sources fall into triode near the output crossing, and a long diode PMOS leaves the bias replica 0.19 to 0.22 V of drain voltage at 1.08 V.
      - high
      - Source next to the inverter and switch at the rail (drawn so in ``ring_stage``). PMOS ratio ``ap`` is a key of its own. The replica must stay saturated at 1.08 V and the supply change is a two-sided constraint checked in ngspice. A topology study comes before the search.
-     - Topology study in ``doc/``, the block's supply bench (row supply_change), a tool test on the replica at 1.08 V. None of these exist yet.
+     - The topology study (``doc/topology_study.md``) chose a stage with a supply change of 7.23 % at its null on extracted stages, and the bias replica 90 mV above saturation at 1.08 V (study run of attempt 5). What still covers the row on the block is its supply bench (row supply_change), and a tool test on the replica at 1.08 V covers the search. Neither exists yet.
      - open
    * - 2
      - Reach at ss, 1.08 V, 80 C. At VCTRL 1.2 V a trial ring gave 0.95 of its tt null frequency. The null moves with the source length (near 0.99, 0.57 and 0.51 V for L of 0.13, 0.5 and 1 um).
      - high
      - The search holds f(1.2 V, ss, 1.08 V, 80 C) over f(null, tt) at 1.25 or more, checked in ngspice.
-     - The block's tune bench (rows reach_high, reach_trim) and a tool test on the verification step. Neither exists yet.
+     - The topology study's chosen stage reaches 1.378 times its null frequency at ss, 1.08 V, VCTRL 1.2 V and 80 C, and 1.469 times at -20 C, on extracted stages (study run of attempt 5). What still covers the row on the block is its tune bench (rows reach_high, reach_trim), and a tool test on the verification step covers the search. Neither exists yet.
      - open
    * - 3
      - CI time. The planned bench counts needed about 3200 to 5400 core-seconds in the spec step against 22 minutes on 2 cores.
@@ -56,8 +56,8 @@ First review
      - The tool stops at VCTRL 0.3 V, because ngspice prints an error when a slow ring gives too few edges for a measure.
      - medium
      - Named measures may fail, a stalled ring returns a typed no-oscillation result with an upper bound, and the null brackets only where both temperatures oscillate.
-     - Tool test at VCTRL 0.3 V and -20 C, not written yet (the ngspice driver is not built).
-     - open
+     - ``tests/ngspice.test`` in CI: ngspice-ring-stalled runs a starved ring at VCTRL 0.3 V and -20 C and gets a stalled result with a bound, not a number, and ngspice-measure-allowed and ngspice-measure-not-allowed show a failing measure passed over only when it is named. The study's null search (``study/measure.tcl``) brackets only where both temperatures run.
+     - closed
    * - 8
      - Current split. The kit's Liberty gives the four flops 48 to 71 uA at their summed clocks, against 30 uA in the first plan.
      - medium
@@ -68,13 +68,59 @@ First review
      - The trim window is as wide as the step error. A 20 ps maximum step moved the frequency by 0.49 %.
      - medium
      - One maximum step of at most 5 ps for tool and benches, converged to 0.1 %, and the trim aims at 0.2 %.
-     - Tool test that halving the step moves f by less than 0.1 %, not written yet. The tspc bench already uses a 5 ps maximum step.
-     - open
+     - ``tests/step.test`` in CI runs the block record's ring at its Vctrl with the project's 5 ps step and with 2.5 ps, and holds the change under 0.1 % (it was 0.008 %). ``study/step.tcl`` gives the table from 20 ps down to 1 ps in ``doc/topology_study.md``. The driver's ``max_step`` is the one step of the tool, and the tspc benches use 5 ps too.
+     - closed
    * - lead
      - The differential cell may stop oscillating at VCTRL 1.2 V at ff, 1.08 V, as the reference thesis reports above about three times its nominal current at low supply (chapter 5.2). Not shown by the review.
      - open lead
      - None yet. The differential ring is held on its schematic and is not drawn.
      - The differential ring's tune bench at that corner, not built yet.
+     - open
+
+Review of the changed budgets and the supply trials
+---------------------------------------------------
+
+The plan's stage-topology section and its current and supply budgets were changed after scratch trials, and read again against the raw trial data. These are that review's findings, numbered on from the first review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status
+   * - 10
+     - Three trial rows were quoted at a VCTRL that was not their temperature null. At its own null (0.650 V) the Wn 3 um, Nsource 0.8 sizing gave 1.135 GHz, +14.9 %, 162 uA and a reach ratio of 1.16, which breaks four budgets at once.
+     - high
+     - Every trial figure is quoted at its own null, and 1.00 GHz points are interpolated within a family.
+     - Every figure of the topology study is taken at the candidate's own null, found by a VCTRL grid and bisection to 5 mV (``study/measure.tcl``). Attempt 1 runs every trial row again at its own null (``doc/topology_study.md``).
+     - closed
+   * - 11
+     - Schematic and extraction disagree. The same draft stage ran at 0.89 GHz in a trial deck and at 1.02 GHz in a deck of extracted cells, and a like-for-like deck gave 1.124 GHz on the schematic against 1.024 GHz extracted.
+     - medium
+     - The extraction cost is stated, and the study sizes with the extracted node load.
+     - Attempts 2 to 5 of the study run on extracted stages. ``study/crosscheck.tcl`` runs the chosen record on schematic and on extracted stages, each with the return wire, and the extracted ring ran 0.8 % faster at the null (1.003 against 0.995 GHz). The block's own comparison on its extracted row does not exist yet.
+     - open
+   * - 12
+     - Wiring per ring node. Flat sizings make stages 22 to 25 um long with one finger per device, and the return wire of a three-stage row adds about 8 to 11 fF to one node, against 2 fF in the trials.
+     - medium
+     - The study takes its node load from an extracted stage and the return wire, and weighs N = 5, a folded row and devices drawn with fingers.
+     - Devices wider than 5 um are drawn with fingers, so the chosen stage is 12.7 um wide and its three-stage return wire is estimated at 6.0 fF. Every attempt from 2 on runs on extracted stages with that wire, and attempt 4 weighs N = 5 and a folded row. The block's issue replaces the estimate with its extracted row.
+     - closed
+   * - 13
+     - Current split without margin. 160 + 100 + 40 uA reached 300 uA exactly, and the 100 uA counter line used flops on their schematics, while the Liberty gives them up to 71 uA.
+     - medium
+     - Ring and bias 150 uA on their own supply, counter with buffer and gate inverter 110 uA, 40 uA margin.
+     - The study reads ring, bias, tap buffer and counter on their own supplies at 1 GHz: the chosen stage draws 89.4 and 19.3 uA, the buffer and counter 82.8 uA, with the kit flops on their schematics. What covers the row is the block's power bench with the ring's share beside the total, which does not exist yet.
+     - open
+   * - 14
+     - A supply-compensating bias would draw DC current through the VCTRL pin. The benches drive VCTRL through 10 kOhm, so the source-gate voltage would sit about 50 mV below the null the tool found, where the spread is about 8 %.
+     - medium
+     - Such a bias may draw no DC current through VCTRL.
+     - The chosen bias takes only gates on VCTRL, no such bias was built, and every study run drives VCTRL through 10 kOhm. What covers the row on the block is the tempco bench driven through 10 kOhm, which does not exist yet.
      - open
 
 Second review
@@ -109,4 +155,70 @@ These cases were raised by reading the plan and the specification, without simul
      - high
      - Each level gets settling and at least 3 ns of measurement, the five middle levels give way to a short search for 1 GHz, and the source_shrunk fault runs at one failing ss point only. All 27 points stay in sign-off.
      - The block's tune bench and the timed CI run, not built yet. The rules stand in the reasons of the pending rows for reach_high, reach_low and source_shrunk.
+     - open
+
+Found by the topology study
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status
+   * - S1
+     - The plan's ``c_wire`` counts the layout twice. For the chosen record at its null (tt, 1.2 V, 27 C), schematic stages with the return wire run at 0.995 GHz and extracted stages at 1.003 GHz, but schematic stages with the extracted IN and OUT wiring (4.80 fF) added on every node run at 0.779 GHz. The kit's model for schematics (``pre_layout=1``) already carries an allowance for layout parasitics, which the extracted devices (``pre_layout=0``) drop. A search that adds ``c_wire`` per node to schematic stages, as the plan's inputs say, sizes for a ring 22 % slower than the drawn one, with a larger Nsource, more current and a steeper supply response.
+     - high
+     - ``c_wire`` must hold only the wiring that no stage cell holds (the return wire and any wire between cells). The review of the study (R1) showed that schematic stages with that wire alone still misjudge the figures, so the search must verify its candidates on extracted stage cells, as the study does. The plan's inputs, its ``c_wire`` test and its "size" part change.
+     - ``study/crosscheck.tcl`` (``doc/topology_study.md``). The sizing search and its ``c_wire`` test are not built yet.
+     - open
+
+Review of the topology study
+----------------------------
+
+The study's choice and its proposed change to ``c_wire`` were reviewed by a reviewer who had only the requirements, the plan, the study's report and the record, and who ran decks of their own at corners the study did not. The reviewer's runs used the record as it stood then (w35_s073 at 0.615 V, from study runs whose window opened 3 ns after GATE), and each case below was shown with a run. Checked and found sound on that record: row 1 at every corner of the specification's ranges (at least 1.360 GHz at VCTRL 1.2 V, lowest at ss, 1.08 V, 80 C, and stalled at VCTRL 0.3 V everywhere), the spread (1.04 %), the supply row at tt over -20 to 80 C and VCTRL within 5 mV of the null (10.33 % at worst), no DC current through VCTRL, the current with the extracted ``tspc_toggle`` (206 uA at 1 GHz, the counter line 97.4 uA), start-up at every corner run, and the study's cross-check. Not checked: sf and fs, mismatch, rows 4 and 6, hold, the real return wire, IR drop on the rails, and the time step away from tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status
+   * - R1
+     - The change proposed in S1 is not enough. With only the return wire on schematic stages, the study's own measure passes sizing m8 of attempt 3 (1.013 GHz, supply 9.08 %, replica 51 mV, reach 1.270), while its extracted stages give 1.123 GHz, reach 1.210 and a replica margin of 43 mV (all with the early window of R2). w25_s095 reads 11.53 % on schematic stages against 13.88 % extracted. Across eight candidates the schematic frequency is off by -6 % to +3.5 % with the sign set by the device widths, the supply change reads 0.7 to 1.75 points low and the reach ratio 0.015 to 0.04 high, so the error falls on the unsafe side. A 25 % tolerance on ``c_wire`` also moves the frequency by 2.6 %, most of the 3 % trim budget.
+     - high
+     - The tool's ngspice verification runs on stage cells drawn by the Magic generator and extracted, as ``study/load.tcl`` does, with ``c_return`` as a named input on one node. The plan's inputs, its ``c_wire`` test and its "size" part change, and S1 now asks for this.
+     - The study measures every candidate from attempt 2 on its extracted stages. The sizing search does not exist yet.
+     - open
+   * - R2
+     - The study's window opened 3 ns after GATE, before VBP had settled through its decoupling capacitor. At -20 C, f read 0.52 % low (0.9891 against 0.9943 GHz settled), and the null of the chosen sizing moved one 5 mV step.
+     - low
+     - The window opens 13 ns after GATE (``illtoc/ring.tcl``), and every attempt was run again.
+     - The study's attempts 1 to 5 on commit eb542bc (``doc/topology_study.md``).
+     - closed
+   * - R3
+     - The report called the supply response monotonic and gave the end-to-end change. It peaked inside the range in 15 of 38 rows of the first run, the candidate chosen then among them (7.06 % from end to end against 7.47 % as max minus min).
+     - low
+     - The tables give the specification's max minus min, with the end-to-end change beside it, and the claim is gone.
+     - ``study/table.tcl`` and the tables in ``doc/topology_study.md``.
+     - closed
+   * - R4
+     - The ring deck's replica check failed to converge at ss, 1.08 V, -20 C, where ngspice's operating point of the whole ring fails.
+     - low
+     - The replica's operating point comes from a deck of the bias branch alone.
+     - ``tests/ngspice.test`` (ngspice-replica-ss-cold, ngspice-replica-drop) in CI.
+     - closed
+   * - R5
+     - At ss, 1.08 V, trimmed to 1 GHz, the replica leaves saturation (-44 mV at -20 C, about -120 mV at 80 C), and the supply change there is about 20 %.
+     - low
+     - None in this release. Row 3 binds at tt only, where the chosen replica keeps 90 mV. The plan's replica rule names no corner, and should name tt.
+     - The reviewer's runs. The block's supply bench runs at tt.
      - open

@@ -2,16 +2,17 @@
 
 Illtoc sizes gated ring-oscillator time bases for time-over-threshold converters on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V), and signs off the blocks it sizes. A sizing record, one Tcl dict, parameterises the xschem schematics, the ngspice benches and the Magic layout generators, so that every view of a block is built from the same sizes.
 
-The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. In this release the two cells it is made of are drawn and signed off:
+The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. Its stage and bias were chosen by a topology study at schematic level (`doc/topology_study.md`), which wrote the block's sizing record `sizing/ring_timebase.tcl`. In this release the cells the block is made of are drawn and signed off:
 
 | Cell | What it is | Built from |
 |---|---|---|
+| `ring_stage_low`, `ring_stage_high` | the block's stage at its record's sizes, parked low and parked high | `sizing/ring_timebase.tcl` |
 | `ring_stage_draft_low`, `ring_stage_draft_high` | one ring stage at the draft record, parked low and parked high | `tests/cases/record_draft.tcl` |
 | `ring_stage_min_high`, `ring_stage_max_low` | one ring stage at the smallest and largest sizes the search may choose | `tests/cases/record_min.tcl`, `record_max.tcl` |
 | `ring_stage_wide_low` | one ring stage at the stage study's starting point, with its switches and PMOS source in fingers, parked low | `tests/cases/record_wide.tcl` |
 | `tspc_toggle` | the counter's bit 0, a TSPC toggle flop with a keeper (`doc/tspc_toggle.md`) | fixed sizes |
 
-The records used here are fixed test inputs in `tests/cases/` that hold sizes only. The sizing tool that will write real records is not built yet, and `signoff/pending` lists it with every other open item.
+The other records are fixed test inputs in `tests/cases/` that hold sizes only. The sizing tool that will write records from a specification is not built yet, and `signoff/pending` lists it with every other open item.
 
 ## Commands
 
@@ -46,11 +47,17 @@ The stage generator draws every transistor with the kit's device generator (`sg1
 
 | Folder | Contents |
 |---|---|
-| `illtoc/` | the Tcl package (record reader, netlist tools) |
+| `illtoc/` | the Tcl package (record reader, netlist tools, ngspice driver and job pool, the starved ring deck) |
+| `sizing/` | the block's sizing record, written by `study/record.tcl` |
+| `study/` | the topology study's scripts, attempts and results |
 | `bin/` | the `illtoc` command |
 | `xschem/` | schematics |
 | `layout/` | Magic Tcl generators |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, the locked tables and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) |
-| `doc/` | design review, layout notes |
+| `doc/` | design review, topology study, layout notes, tspc_toggle |
+
+## Topology study
+
+The study measures candidate stages in ngspice at schematic level, on their extracted stage cells, and is not part of CI. You run one attempt with `tclsh study/run.tcl attempt5` after `make views`, and it writes `study/results/attempt5.tcl` and `.md`. It uses every core of the machine unless you set `ILLTOC_JOBS`. `doc/topology_study.md` describes the figures, the attempts and the choice.

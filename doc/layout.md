@@ -65,10 +65,12 @@ IN enters on the left edge and OUT leaves on the right edge on one metal 3 track
 | ring_stage_min_high | smallest | high | 1, 1, 1 | 9.24 by 9.08 | 86.67 |
 | ring_stage_max_low | largest | low | 2, 7, 7 | 13.91 by 33.44 | 469.15 |
 | ring_stage_wide_low | wide | low | 2, 3, 2 | 13.24 by 12.11 | 164.25 |
+| ring_stage_low | block (`sizing/ring_timebase.tcl`) | low | 3, 4, 2 | 12.68 by 13.64 | 176.69 |
+| ring_stage_high | block | high | 3, 4, 2 | 12.88 by 13.64 | 179.55 |
 
 The wide record (`tests/cases/record_wide.tcl`) holds the stage study's starting point: a 9 um NMOS switch, a 13.5 um PMOS switch, a 6.3 um PMOS source and a 4.5 um inverter PMOS. In the largest record, the NMOS source and the inverter PMOS are two fingers as well.
 
-The sizes are those that `make views` printed, and the areas those that `signoff run signoff/ring_timebase.toml --only drc,lvs,pex -j 2` reported, both on the working tree on top of commit a7f7326. The areas are a little larger than width times height, because the N-well reaches 0.3 um past the top rail. The draft and smallest cells and tspc_toggle are the same, shape for shape, as those built from commit a7f7326 (compared with `strmxor`).
+The sizes are those that `make views` printed, and the areas those that `signoff run signoff/ring_timebase.toml --only drc,lvs,pex -j 2` reported, both on the working tree on top of commit a7f7326, and for the block's two cells on commit 97a91af. The areas are a little larger than width times height, because the N-well reaches 0.3 um past the top rail. The draft and smallest cells and tspc_toggle are the same, shape for shape, as those built from commit a7f7326 (compared with `strmxor`).
 
 `layout/tspc_toggle.tcl` draws the counter's bit 0 in seven columns with fixed sizes, every device one finger. It is 24.03 um by 7.85 um, and sign-off gives it 195.89 um2 in the same run (see `doc/tspc_toggle.md`).
 
