@@ -380,14 +380,16 @@ proc ::study::figures {candidates nulls} {
         }
 
         # Trim points so far
-        dict set entry trims [list [trim_point $null $reference] [trim_point [dict create vctrl [volts [expr {[dict get $null vctrl] + 0.02}]]] [dict get $run {trim 0}]]]
+        set above [volts [expr {[dict get $null vctrl] + 0.02}]]
+        dict set entry trims [list [trim_point [dict get $null vctrl] $reference] [trim_point $above [dict get $run {trim 0}]]]
         dict set figures $name $entry
     }
     return [trim $candidates $figures]
 }
 
-proc ::study::trim_point {null result} {
-    return [list [dict get $null vctrl] [::illtoc::ngspice::hz $result] \
+# Trim point {vctrl f ring bias buffer count} of one run
+proc ::study::trim_point {volts result} {
+    return [list $volts [::illtoc::ngspice::hz $result] \
         [dict get $result ring_ua] [dict get $result bias_ua] [dict get $result buffer_ua] [dict get $result count_ua]]
 }
 
@@ -404,7 +406,6 @@ proc ::study::min {values} {
 # trim points nearest to it
 proc ::study::trim {candidates figures} {
     variable target
-    variable trim_tolerance
     variable trim_runs
     for {set round 1} {$round <= $trim_runs} {incr round} {
         set points {}
@@ -415,7 +416,12 @@ proc ::study::trim {candidates figures} {
             lassign [nearest $trims $target] nearest second
             lassign $nearest v1 f1
             lassign $second v2 f2
-            if {$f1 == $f2} continue
+            if {$f1 == $f2} {
+                say "$name: two trim points at the same frequency leave no slope"
+                dict set figures $name trim_error "trim points at [format %.4f $v1] and [format %.4f $v2] V give the same frequency"
+                dict unset figures $name trims
+                continue
+            }
             set volts [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
             if {$volts < 0.3 || $volts > 1.2} {
                 say "$name: 1 GHz needs VCTRL [format %.3f $volts] V, outside 0.3 to 1.2 V"
@@ -435,9 +441,9 @@ proc ::study::trim {candidates figures} {
                 dict unset figures $name trims
                 continue
             }
-            set volts [lindex [lsearch -index 0 -inline -all $points $name] 0 2]
+            set point [lindex [lsearch -index 0 -inline $points $name] 2]
             set trims [dict get $figures $name trims]
-            lappend trims [trim_point [dict create vctrl [dict get $volts vctrl]] $result]
+            lappend trims [trim_point [dict get $point vctrl] $result]
             dict set figures $name trims $trims
         }
     }
