@@ -78,8 +78,8 @@ build/gds/tspc_toggle.gds: layout/tspc_toggle.tcl $(BUILDER)
 	    $(MAGIC) $(CURDIR)/layout/build.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
 	@grep "^layout:" build/magic/tspc_toggle/magic.log
 
-# The driver's ring tests load bit 0 from its netlist
-test: build/netlist/tspc_toggle.spice
+# The driver's ring tests load bit 0 and the block stage from their netlists
+test: build/netlist/tspc_toggle.spice build/netlist/ring_stage_low.spice
 	tclsh tests/all.tcl
 
 check: test views

@@ -200,6 +200,32 @@ test ngspice-replica-ss-cold {the replica's operating point at ss, 1.08 V, -20 C
     string is double -strict [dict get $values replica_vds]
 } -result 1
 
+# Ring deck's stage against the stage schematic
+#
+# The deck writes the stage itself so the study can size any candidate
+# without xschem, so it must stay device for device the schematic's.
+proc stage_devices {lines} {
+    set devices {}
+    foreach line $lines {
+        if {[regexp {^\.subckt \S+ (.*)$} $line -> ports]} {
+            lappend devices [list ports {*}$ports]
+        }
+        if {[regexp {^XM?(\S+) (.*)$} $line -> name rest] && $name ni {npark ppark}} {
+            regsub { m=1$} $rest {} rest
+            lappend devices [list $name {*}$rest]
+        }
+    }
+    return [lsort $devices]
+}
+
+test ring-stage-schematic {the deck's stage of the block record is the schematic's ring_stage_low, parking aside} -body {
+    set channel [open [file join $root build netlist ring_stage_low.spice] r]
+    set schematic [stage_devices [split [read $channel] \n]]
+    close $channel
+    set deck [stage_devices [::illtoc::ring::stage_lines $record]]
+    list [llength $deck] [expr {$deck eq $schematic}]
+} -result {7 1}
+
 # Pool
 test pool-side-by-side {three jobs on two cores each come back under their own name} -body {
     set jobs {}
