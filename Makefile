@@ -20,8 +20,14 @@ STAGES := ring_stage_draft_low:tests/cases/record_draft.tcl:low \
 STAGE_CELLS := $(foreach stage,$(STAGES),$(word 1,$(subst :, ,$(stage))))
 CELLS := $(STAGE_CELLS) tspc_toggle
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+# Block and its bias, netlists from the block record
+BLOCK_RECORD := sizing/ring_timebase.tcl
+BLOCK_CELLS := ring_bias ring_timebase
+BLOCK_PARTS := ring_stage_low ring_stage_high ring_bias tspc_toggle
+BENCH_PARAMS := build/sizing/ring_timebase.spice
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCK_CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds) $(BLOCK_CELLS:%=build/gds/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -39,7 +45,7 @@ all: views
 
 views: netlists layouts
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BENCH_PARAMS)
 
 layouts: $(LAYOUTS)
 
@@ -64,6 +70,37 @@ build/xschem/tspc_toggle/tspc_toggle.spice: xschem/tspc_toggle.sch
 build/netlist/tspc_toggle.spice: build/xschem/tspc_toggle/tspc_toggle.spice illtoc/netlist.tcl
 	$(ILLTOC) subckt $< $@ tspc_toggle
 
+# Bias cell from the block record
+build/sizing/ring_bias.xschem.tcl: $(BLOCK_RECORD) illtoc/record.tcl
+	$(ILLTOC) bias-vars $< $@
+
+build/xschem/ring_bias/ring_bias.spice: build/sizing/ring_bias.xschem.tcl xschem/ring_bias.sch
+	@mkdir -p $(HOME)/.xschem $(@D)
+	$(XSCHEM) --tcl "set undo_type memory; source $<" -o $(@D) xschem/ring_bias.sch > $(@D)/xschem.log 2>&1 || (cat $(@D)/xschem.log; exit 1)
+	@test -s $@ || (echo "xschem wrote no netlist for ring_bias"; cat $(@D)/xschem.log; exit 1)
+
+build/netlist/ring_bias.spice: build/xschem/ring_bias/ring_bias.spice illtoc/netlist.tcl
+	$(ILLTOC) subckt $< $@ ring_bias
+
+# Block schematic, written afresh from the record. The tests check that
+# xschem/ring_timebase.sch matches it.
+build/xschem/ring_timebase/ring_timebase.sch: $(BLOCK_RECORD) illtoc/schematic.tcl illtoc/record.tcl
+	$(ILLTOC) top-schematic $< $@
+
+build/xschem/ring_timebase/ring_timebase.spice: build/xschem/ring_timebase/ring_timebase.sch build/sizing/ring_bias.xschem.tcl \
+    xschem/ring_stage_cell.sym xschem/ring_bias.sym xschem/ring_bias.sch xschem/tspc_toggle.sym xschem/tspc_toggle.sch
+	@mkdir -p $(HOME)/.xschem $(@D)
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem $(XSCHEM) --tcl "set undo_type memory; source build/sizing/ring_bias.xschem.tcl" \
+	    -o $(@D) $< > $(@D)/xschem.log 2>&1 || (cat $(@D)/xschem.log; exit 1)
+	@test -s $@ || (echo "xschem wrote no netlist for ring_timebase"; cat $(@D)/xschem.log; exit 1)
+
+build/netlist/ring_timebase.spice: build/xschem/ring_timebase/ring_timebase.spice $(BLOCK_PARTS:%=build/netlist/%.spice) illtoc/netlist.tcl
+	$(ILLTOC) block $< $@ ring_timebase $(BLOCK_PARTS:%=build/netlist/%.spice)
+
+# Testbench parameters from the block record
+$(BENCH_PARAMS): $(BLOCK_RECORD) illtoc/record.tcl
+	$(ILLTOC) bench-params $< $@
+
 # Layouts
 $(STAGE_CELLS:%=build/gds/%.gds): build/gds/%.gds: $$(call stage_record,$$*) layout/ring_stage.tcl $(BUILDER) illtoc/record.tcl
 	@mkdir -p build/magic/$*
@@ -78,8 +115,18 @@ build/gds/tspc_toggle.gds: layout/tspc_toggle.tcl $(BUILDER)
 	    $(MAGIC) $(CURDIR)/layout/build.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
 	@grep "^layout:" build/magic/tspc_toggle/magic.log
 
-# The driver's ring tests load bit 0 and the block stage from their netlists
-test: build/netlist/tspc_toggle.spice build/netlist/ring_stage_low.spice
+# Bias and block from the block record
+$(BLOCK_CELLS:%=build/gds/%.gds): build/gds/%.gds: $(BLOCK_RECORD) layout/$$*.tcl layout/ring_stage.tcl layout/ring_bias.tcl \
+    layout/tspc_toggle.tcl $(BUILDER) illtoc/record.tcl
+	@mkdir -p build/magic/$*
+	cd build/magic/$* && ILLTOC_CELL=$* ILLTOC_GENERATOR=$* ILLTOC_GDS=$(CURDIR)/$@ ILLTOC_RECORD=$(CURDIR)/$(BLOCK_RECORD) \
+	    $(MAGIC) $(CURDIR)/layout/build.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
+	@grep "^layout:" build/magic/$*/magic.log
+
+# The driver's ring tests load bit 0 and the block stage from their netlists, and
+# the schematic tests read the netlists of the bias and the block
+test: build/netlist/tspc_toggle.spice build/netlist/ring_stage_low.spice \
+    build/netlist/ring_bias.spice build/netlist/ring_timebase.spice
 	tclsh tests/all.tcl
 
 check: test views

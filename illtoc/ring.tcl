@@ -14,9 +14,6 @@ namespace eval ::illtoc::ring {
     variable settle 13e-9
     variable window 10e-9
 
-    # Decoupling of VBP to VDD and of VCTRL to VSS, as MOS capacitors (m)
-    variable decap_side 4e-6
-
     # Drive of VCTRL, as every bench drives it
     variable vctrl_ohms 10e3
 
@@ -42,41 +39,21 @@ proc ::illtoc::ring::mos {name type drain gate source bulk width length} {
         [::illtoc::record::um $total] [::illtoc::record::um $length] $count]
 }
 
-# Bias device widths (m) from the sizing, scaled down by M. The diode is
-# `diode` times the scaled PMOS source, so the PMOS sources carry M/diode
-# times the replica's current.
-proc ::illtoc::ring::bias_devices {sizing} {
-    set minimum $::illtoc::record::min_width
-    set diode [option $sizing diode 1.0]
-    dict with sizing {
-        set result [dict create \
-            replica [list [expr {$Nsource * $Wn / $M}] $Lsource] \
-            replica_switch [list [expr {$Nswitch * $Wn / $M}] $L] \
-            diode [list [expr {$diode * $ap * $Nsource * $Wn / $M}] $Lsource] \
-            diode_switch [list [expr {$diode * $Nswitch * $a * $Wn / $M}] $L]]
-    }
-    dict for {device size} $result {
-        lassign $size width length
-        dict set result $device [list [::illtoc::record::snap [expr {max($width, $minimum)}]] $length]
-    }
-    return $result
-}
-
 # Bias branch on VDDI, with VBP decoupled to VDDI and VCTRL to VSS
 proc ::illtoc::ring::bias_lines {sizing} {
-    variable decap_side
-    set bias [bias_devices $sizing]
+    set bias [::illtoc::record::bias_devices $sizing [option $sizing diode 1.0]]
     set lines {}
-    lassign [dict get $bias replica_switch] width length
-    lappend lines [mos rsw nmos RN1 VDDI VSS VSS $width $length]
-    lassign [dict get $bias replica] width length
-    lappend lines [mos rep nmos VBP VCTRL RN1 VSS $width $length]
-    lassign [dict get $bias diode] width length
-    lappend lines [mos dio pmos VBP VBP RP1 VDDI $width $length]
-    lassign [dict get $bias diode_switch] width length
-    lappend lines [mos dsw pmos RP1 VSS VDDI VDDI $width $length]
-    lappend lines [mos cbp pmos VDDI VBP VDDI VDDI $decap_side $decap_side]
-    lappend lines [mos cct nmos VSS VCTRL VSS VSS $decap_side $decap_side]
+    foreach {name device type drain gate source bulk} {
+        rsw replica_switch nmos RN1 VDDI VSS VSS
+        rep replica nmos VBP VCTRL RN1 VSS
+        dio diode pmos VBP VBP RP1 VDDI
+        dsw diode_switch pmos RP1 VSS VDDI VDDI
+        cbp decap_vbp pmos VDDI VBP VDDI VDDI
+        cct decap_vctrl nmos VSS VCTRL VSS VSS
+    } {
+        lassign [dict get $bias $device] width length
+        lappend lines [mos $name $type $drain $gate $source $bulk $width $length]
+    }
     return $lines
 }
 

@@ -3,7 +3,7 @@
 proc build_cell {} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root illtoc record.tcl]
-    foreach part {paint devices columns tracks} {
+    foreach part {paint devices columns tracks ring_stage ring_bias tspc_toggle ring_timebase} {
         source [file join $root layout $part.tcl]
     }
 
@@ -11,15 +11,31 @@ proc build_cell {} {
     set cell $::env(ILLTOC_CELL)
     set generator $::env(ILLTOC_GENERATOR)
     set gds $::env(ILLTOC_GDS)
-    source [file join $root layout $generator.tcl]
 
     drc off
     snap internal
-    if {$generator eq "ring_stage"} {
-        set record [::illtoc::record::read $::env(ILLTOC_RECORD)]
-        set size [ring_stage $cell $record $::env(ILLTOC_PARK)]
-    } else {
-        set size [$generator $cell]
+    switch -- $generator {
+        ring_stage {
+            set record [::illtoc::record::read $::env(ILLTOC_RECORD)]
+            set size [ring_stage $cell $record $::env(ILLTOC_PARK)]
+        }
+        ring_bias {
+
+            # Take the height of the stage that the bias abuts
+            set record [::illtoc::record::read $::env(ILLTOC_RECORD)]
+            set stage [ring_stage ring_stage_low $record low]
+            set size [ring_bias $cell $record [dict get $stage height]]
+        }
+        ring_timebase {
+            set record [::illtoc::record::read $::env(ILLTOC_RECORD)]
+            set size [ring_timebase $cell $record]
+        }
+        tspc_toggle {
+            set size [tspc_toggle $cell]
+        }
+        default {
+            error "no generator $generator"
+        }
     }
     puts "layout: $cell is [format %.2f [dict get $size width]] um by [format %.2f [dict get $size height]] um"
     dict for {net track} [dict get $size tracks] {

@@ -22,7 +22,7 @@ proc ::columns::build {top columns options} {
     set ports [expr {[dict exists $options ports] ? [dict get $options ports] : {}}]
     set labels [expr {[dict exists $options labels] ? [dict get $options labels] : {}}]
     foreach key [dict keys $options] {
-        if {$key ni {ports shared labels order}} {
+        if {$key ni {ports shared labels order height}} {
             return -code error "unknown option $key"
         }
     }
@@ -67,6 +67,15 @@ proc ::columns::build {top columns options} {
     set well_edge [expr {$middle_low + $well_gap / 2.0}]
     set pmos_base [expr {$middle_low + $well_gap}]
     set vdd_rail [expr {$pmos_base + $pmos_height - $device_gap + $tap_gap}]
+
+    # Stretch to a given height, so cells of a row share rails and tracks
+    if {[dict exists $options height]} {
+        set wanted [expr {[dict get $options height] - $rail_height}]
+        if {$wanted < $vdd_rail - 1e-6} {
+            return -code error "the cell needs [format %.3f [expr {$vdd_rail + $rail_height}]] um, more than its height of [dict get $options height] um"
+        }
+        set vdd_rail $wanted
+    }
     set cell_height [expr {$vdd_rail + $rail_height}]
 
     # Place columns left to right

@@ -26,6 +26,25 @@ proc ::columns::route {terminals cell_width vdd_rail options} {
         dict lappend lanes $net [list $lane $y]
     }
 
+    # Take a lane of a rail net down or up to its rail on metal 2
+    foreach net {VSS VDD} {
+        if {![dict exists $lanes $net]} continue
+        set rail_y [expr {$net eq "VSS" ? $rail_height / 2.0 : $vdd_rail + $rail_height / 2.0}]
+        set by_lane [dict create]
+        foreach point [dict get $lanes $net] {
+            dict lappend by_lane [lindex $point 0] [lindex $point 1]
+        }
+        dict for {lane ys} $by_lane {
+            set low [tcl::mathfunc::min $rail_y {*}$ys]
+            set high [tcl::mathfunc::max $rail_y {*}$ys]
+            paint_box metal2 [expr {$lane - $landing / 2.0}] [expr {$low - $landing / 2.0}] [expr {$lane + $landing / 2.0}] [expr {$high + $landing / 2.0}]
+            foreach y [concat $ys [list $rail_y]] {
+                via via1 metal1 metal2 $lane $y
+            }
+        }
+        dict unset lanes $net
+    }
+
     # Give every net a track height
     set track_low [expr {$rail_height + 0.3 + $landing / 2.0}]
     set track_high [expr {$vdd_rail - 0.3 - $landing / 2.0}]

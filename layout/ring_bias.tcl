@@ -1,0 +1,30 @@
+# Bias branch of the ring
+
+# The cell takes the stage's height and track order, so its VCTRL and VBP
+# tracks meet the first stage's when the two abut.
+proc ring_bias {cell record height} {
+    set devices [::illtoc::record::bias_devices $record]
+    foreach device [dict keys $devices] {
+        lassign [dict get $devices $device] width length fingers
+        set size($device) [list [::illtoc::record::um $width] [::illtoc::record::um $length]]
+        set count($device) $fingers
+    }
+
+    # Capacitor on VCTRL to VSS
+    set vctrl_cap [dict create middle VSS \
+        nmos [list [list cct {*}$size(decap_vctrl) VCTRL $count(decap_vctrl)]] pmos {}]
+
+    # Replica and diode, each under a replica of its switch
+    set branch [dict create middle VBP \
+        nmos [list [list rsw {*}$size(replica_switch) VDD $count(replica_switch)] [list rep {*}$size(replica) VCTRL $count(replica)]] \
+        pmos [list [list dsw {*}$size(diode_switch) VSS $count(diode_switch)] [list dio {*}$size(diode) VBP $count(diode)]]]
+
+    # Capacitor on VBP to VDD
+    set vbp_cap [dict create middle VDD \
+        nmos {} pmos [list [list cbp {*}$size(decap_vbp) VBP $count(decap_vbp)]]]
+
+    load $cell
+    return [::columns::build $cell [list $vctrl_cap $branch $vbp_cap] [dict create \
+        ports {VCTRL both VBP both VDD both VSS both} \
+        order {GATE VCTRL {IN OUT} VBP GATE_B} height $height]]
+}

@@ -1,0 +1,309 @@
+# Gated ring time base block
+
+namespace eval ::block {
+    variable kit_gds $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+
+    # Kit cells: height, and the pin points that vias land on (um, cell frame)
+    variable row_height 3.78
+    variable pins [dict create \
+        sg13g2_inv_1   {A {0.47 1.685} Y {0.97 2.6}} \
+        sg13g2_inv_2   {A {0.445 1.685} Y {1.23 1.685}} \
+        sg13g2_dfrbp_1 {D {0.43 1.2} CLK {6.72 1.68} RESET_B {2.45 1.74} Q {13.35 2.62} QB {11.53 1.2} QB_UP {11.53 2.7}}]
+    variable widths [dict create sg13g2_inv_1 1.44 sg13g2_inv_2 1.92 sg13g2_dfrbp_1 13.92]
+
+    # Half height of the kit cells' rails
+    variable rail_half 0.22
+
+    # Lift of the kit row off the ring's VDD rail, which keeps the two
+    # rows' tap contacts and N+ regions apart (Cnt.b, nSD.b)
+    variable row_lift 0.4
+
+    # Wires and via landings
+    variable wire 0.3
+    variable landing_long 0.48
+
+    # Gap between the ring row and bit 0, which holds the VSS strap
+    variable strap_gap 1.2
+
+    # Heights in the kit cells' frame of the metal 3 runs along the kit row
+    variable run_ck 0.9
+    variable run_reset 1.74
+    variable run_chain 2.7
+    variable run_bit0 3.35
+}
+
+# Place a cell with its origin at (x, y), mirrored top to bottom if flip is set
+proc ::block::place {cell name x y {flip 0}} {
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $cell child 0 0 parent [::columns::snap $x]um [::columns::snap $y]um v
+    } else {
+        getcell $cell child 0 0 parent [::columns::snap $x]um [::columns::snap $y]um
+    }
+    set instance [lindex [instance list children] end]
+    identify $name
+    select clear
+    return $name
+}
+
+# Wire on one metal from (x1, y1) to (x2, y2), straight along x or y
+proc ::block::wire {layer x1 y1 x2 y2} {
+    variable wire
+    set half [expr {$wire / 2.0}]
+    ::columns::paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Via stack at (x, y) from one metal up to another
+#
+# The lowest metal gets no landing, since it is a kit pin or a wire already
+# drawn. Each metal above it gets a landing long enough for the minimum area.
+proc ::block::stack {x y lower upper {along y}} {
+    variable wire
+    variable landing_long
+    set metals {metal1 metal2 metal3 metal4}
+    set cuts {via1 via2 via3}
+    set from [lsearch -exact $metals $lower]
+    set to [lsearch -exact $metals $upper]
+    if {$from < 0 || $to <= $from} {
+        return -code error "no via stack from $lower to $upper"
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        ::columns::square [lindex $cuts $level] $x $y $::columns::via
+        set across [expr {($along eq "y" ? $wire : $landing_long) / 2.0}]
+        set length [expr {($along eq "y" ? $landing_long : $wire) / 2.0}]
+        ::columns::paint_box [lindex $metals [expr {$level + 1}]] [expr {$x - $across}] [expr {$y - $length}] \
+            [expr {$x + $across}] [expr {$y + $length}]
+    }
+}
+
+# Point of a kit cell pin in the block, for a cell at x whose frame's
+# origin maps to y0 with y mirrored
+proc ::block::pin {cell name x y0} {
+    variable pins
+    lassign [dict get $pins $cell $name] px py
+    return [list [expr {$x + $px}] [expr {$y0 - $py}]]
+}
+
+proc ::block::tag {name layer x y {port 0}} {
+    box values [::columns::snap [expr {$x - 0.1}]]um [::columns::snap [expr {$y - 0.1}]]um \
+        [::columns::snap [expr {$x + 0.1}]]um [::columns::snap [expr {$y + 0.1}]]um
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}
+
+proc ring_timebase {cell record} {
+    variable ::block::kit_gds
+    variable ::block::row_height
+    variable ::block::widths
+    variable ::block::row_lift
+    variable ::block::rail_half
+    variable ::block::strap_gap
+    variable ::block::run_ck
+    variable ::block::run_reset
+    variable ::block::run_chain
+    variable ::block::run_bit0
+    set stages [dict get $record N]
+
+    # Draw the cells of the row and bit 0
+    set low [ring_stage ring_stage_low $record low]
+    set high [ring_stage ring_stage_high $record high]
+    set height [dict get $low height]
+    set bias [ring_bias ring_bias $record $height]
+    set bit0 [tspc_toggle tspc_toggle]
+    foreach {net} {GATE VCTRL IN VBP GATE_B} {
+        set track($net) [lindex [dict get $low tracks $net] 1]
+        if {abs([lindex [dict get $high tracks $net] 1] - $track($net)) > 1e-6} {
+            return -code error "the stages' $net tracks are not at one height"
+        }
+    }
+    foreach net {VCTRL VBP} {
+        if {abs([lindex [dict get $bias tracks $net] 1] - $track($net)) > 1e-6} {
+            return -code error "the bias's $net track misses the stages' track"
+        }
+    }
+
+    # Read the kit cells, keeping their layers as drawn
+    gds readonly true
+    gds read $kit_gds
+
+    load $cell
+    box values 0 0 0 0
+
+    # Place the stages, R0 parked low, then the bias
+    set x 0.0
+    set edges {}
+    for {set k 0} {$k < $stages} {incr k} {
+        set stage [expr {$k % 2 == 0 ? "ring_stage_low" : "ring_stage_high"}]
+        set size [expr {$k % 2 == 0 ? $low : $high}]
+        ::block::place $stage stage$k $x 0
+        lappend edges $x
+        set x [expr {$x + [dict get $size width]}]
+    }
+    set ring_end $x
+    ::block::place ring_bias bias $x 0
+    set row_end [expr {$x + [dict get $bias width]}]
+
+    # Place bit 0 beyond the strap gap, on the same VSS rail
+    set bit0_x [expr {$row_end + $strap_gap}]
+    ::block::place tspc_toggle bit0 $bit0_x 0
+    set width [expr {$bit0_x + [dict get $bit0 width]}]
+    foreach net {CK RESET_B Q QB} {
+        set bit0_track($net) [lindex [dict get $bit0 tracks $net] 1]
+    }
+
+    # Place the kit row upside down on the ring's VDD rail
+    set top [expr {$height + $row_lift + $row_height}]
+    set gate_x 1.0
+    set tap_x [expr {[lindex $edges 1] - 0.47}]
+    set buffer_x [expr {$tap_x + [dict get $widths sg13g2_inv_1]}]
+    set flop_x [expr {$buffer_x + [dict get $widths sg13g2_inv_2]}]
+    ::block::place sg13g2_inv_2 gate_driver $gate_x $top 1
+    ::block::place sg13g2_inv_1 tap_buffer1 $tap_x $top 1
+    ::block::place sg13g2_inv_2 tap_buffer2 $buffer_x $top 1
+    set flops {}
+    for {set bit 1} {$bit <= 4} {incr bit} {
+        set fx [expr {$flop_x + ($bit - 1) * [dict get $widths sg13g2_dfrbp_1]}]
+        ::block::place sg13g2_dfrbp_1 bit$bit $fx $top 1
+        lappend flops $fx
+    }
+    set row_right [expr {[lindex $flops end] + [dict get $widths sg13g2_dfrbp_1]}]
+    if {$row_right > $width} {
+        set width $row_right
+    }
+
+    # Join the rails across the block
+    ::columns::paint_box metal1 0 0 $width 0.5
+    ::columns::paint_box metal1 0 [expr {$height - 0.5}] $width [expr {$height + $row_lift + $rail_half}]
+    ::columns::paint_box metal1 0 [expr {$top - $rail_half}] $width [expr {$top + $rail_half}]
+
+    # Tie the kit row's VSS to the ring's in the strap gap, on metal 4
+    # because the flop above the gap has metal 2 and 3 across it
+    set strap_x [expr {$row_end + $strap_gap / 2.0}]
+    ::block::wire metal4 $strap_x 0.25 $strap_x $top
+    ::block::stack $strap_x 0.25 metal1 metal4
+    ::block::stack $strap_x $top metal1 metal4
+
+    # Tie bit 0's VDD rail up to the kit row
+    set bit0_height [dict get $bit0 height]
+    foreach strap_left [list $bit0_x [expr {$width - 0.6}]] {
+        ::columns::paint_box metal1 $strap_left [expr {$bit0_height - 0.5}] [expr {$strap_left + 0.6}] $height
+    }
+
+    # Close the ring under the row, over the VSS rail
+    set return_y 0.25
+    set left_x 0.35
+    set right_x [expr {$ring_end - 0.35}]
+    ::block::stack $left_x $track(IN) metal3 metal4
+    ::block::stack $right_x $track(IN) metal3 metal4
+    ::block::wire metal4 $left_x $track(IN) $left_x $return_y
+    ::block::wire metal4 $left_x $return_y $right_x $return_y
+    ::block::wire metal4 $right_x $return_y $right_x $track(IN)
+
+    # Drive GATE_B from GATE
+    lassign [::block::pin sg13g2_inv_2 A $gate_x $top] ax ay
+    lassign [::block::pin sg13g2_inv_2 Y $gate_x $top] yx yy
+    ::block::stack $ax $track(GATE) metal3 metal4
+    ::block::wire metal4 $ax $track(GATE) $ax $ay
+    ::block::stack $ax $ay metal1 metal4
+    ::block::stack $yx $track(GATE_B) metal3 metal4
+    ::block::wire metal4 $yx $track(GATE_B) $yx $yy
+    ::block::stack $yx $yy metal1 metal4
+
+    # Buffer the tap R0 into CK
+    lassign [::block::pin sg13g2_inv_1 A $tap_x $top] ax ay
+    ::block::stack $ax $track(IN) metal3 metal4
+    ::block::wire metal4 $ax $track(IN) $ax $ay
+    ::block::stack $ax $ay metal1 metal4
+    lassign [::block::pin sg13g2_inv_1 Y $tap_x $top] yx yy
+    lassign [::block::pin sg13g2_inv_2 A $buffer_x $top] bx by
+    ::block::stack $yx $yy metal1 metal2
+    ::block::stack $bx $by metal1 metal2
+    ::block::wire metal2 $yx $yy $bx $yy
+    ::block::wire metal2 $bx $yy $bx $by
+
+    # Take CK along the kit row and down to bit 0
+    lassign [::block::pin sg13g2_inv_2 Y $buffer_x $top] cx cy
+    set ck_run [expr {$top - $run_ck}]
+    set ck_x [expr {$bit0_x + 0.35}]
+    ::block::stack $cx $cy metal1 metal3
+    ::block::wire metal3 $cx $cy $cx $ck_run
+    ::block::wire metal3 $cx $ck_run $ck_x $ck_run
+    ::block::stack $ck_x $ck_run metal3 metal4
+    ::block::wire metal4 $ck_x $ck_run $ck_x $bit0_track(CK)
+    ::block::stack $ck_x $bit0_track(CK) metal3 metal4
+
+    # Chain bits 1 to 4, each clocked by the bit before
+    set reset_run [expr {$top - $run_reset}]
+    set chain_run [expr {$top - $run_chain}]
+    set bit0_run [expr {$top - $run_bit0}]
+    set bit 1
+    foreach fx $flops {
+        lassign [::block::pin sg13g2_dfrbp_1 D $fx $top] dx dy
+        lassign [::block::pin sg13g2_dfrbp_1 QB $fx $top] nx ny
+        ::block::stack $dx $dy metal1 metal2
+        ::block::stack $nx $ny metal1 metal2
+        ::block::wire metal2 $dx $dy $nx $ny
+
+        lassign [::block::pin sg13g2_dfrbp_1 RESET_B $fx $top] rx ry
+        ::block::stack $rx $ry metal1 metal3 x
+
+        lassign [::block::pin sg13g2_dfrbp_1 CLK $fx $top] kx ky
+        set run [expr {$bit == 1 ? $bit0_run : $chain_run}]
+        ::columns::square via1 $kx $ky $::columns::via
+        ::columns::paint_box metal2 [expr {$kx - 0.15}] [expr {$run - 0.15}] [expr {$kx + 0.15}] [expr {$ky + 0.105}]
+        ::block::stack $kx $run metal2 metal3
+        if {$bit > 1} {
+            ::block::wire metal3 $previous $chain_run $kx $chain_run
+        }
+        lassign [::block::pin sg13g2_dfrbp_1 QB_UP $fx $top] previous py
+        ::block::stack $previous $py metal1 metal3
+
+        lassign [::block::pin sg13g2_dfrbp_1 Q $fx $top] qx qy
+        ::block::stack $qx $qy metal1 metal2
+        ::block::tag Q$bit metal2 $qx $qy 1
+        incr bit
+    }
+
+    # Take RESET_B along the kit row and down to bit 0
+    set reset_x [expr {$bit0_x + 0.95}]
+    lassign [::block::pin sg13g2_dfrbp_1 RESET_B [lindex $flops 0] $top] first_x ry
+    lassign [::block::pin sg13g2_dfrbp_1 RESET_B [lindex $flops end] $top] last_x ry
+    ::block::wire metal3 $first_x $reset_run [expr {max($last_x, $reset_x)}] $reset_run
+    ::block::stack $reset_x $reset_run metal3 metal4
+    ::block::wire metal4 $reset_x $reset_run $reset_x $bit0_track(RESET_B)
+    ::block::stack $reset_x $bit0_track(RESET_B) metal3 metal4
+
+    # Clock bit 1 from bit 0's QB
+    set qb_x [expr {$width - 0.35}]
+    lassign [::block::pin sg13g2_dfrbp_1 CLK [lindex $flops 0] $top] kx ky
+    ::block::stack $qb_x $bit0_track(QB) metal3 metal4
+    ::block::wire metal4 $qb_x $bit0_track(QB) $qb_x $bit0_run
+    ::block::stack $qb_x $bit0_run metal3 metal4
+    ::block::wire metal3 $kx $bit0_run $qb_x $bit0_run
+
+    # Label ports and probe nets on metal drawn here
+    ::columns::paint_box metal3 [expr {$width - 0.6}] [expr {$bit0_track(Q) - 0.15}] $width [expr {$bit0_track(Q) + 0.15}]
+    ::block::tag Q0 metal3 [expr {$width - 0.3}] $bit0_track(Q) 1
+    set vctrl_x [expr {$row_end - 0.3}]
+    ::columns::paint_box metal3 [expr {$vctrl_x - 0.3}] [expr {$track(VCTRL) - 0.15}] [expr {$vctrl_x + 0.3}] [expr {$track(VCTRL) + 0.15}]
+    ::block::tag VCTRL metal3 $vctrl_x $track(VCTRL) 1
+    lassign [::block::pin sg13g2_inv_2 A $gate_x $top] ax ay
+    ::block::tag GATE metal4 $ax [expr {($track(GATE) + $ay) / 2.0}] 1
+    ::block::tag RESET_B metal3 $first_x $reset_run 1
+    ::block::tag VSS metal1 0.3 0.25 1
+    ::block::tag VDD metal1 0.3 [expr {$height - 0.2}] 1
+    for {set k 0} {$k < $stages} {incr k} {
+        set node_x [expr {$k + 1 < $stages ? [lindex $edges [expr {$k + 1}]] : $right_x}]
+        ::columns::paint_box metal3 [expr {$node_x - 0.3}] [expr {$track(IN) - 0.15}] [expr {$node_x + 0.3}] [expr {$track(IN) + 0.15}]
+        ::block::tag R$k metal3 [expr {$k + 1 < $stages ? $node_x : $node_x - 0.5}] $track(IN)
+    }
+    set vbp_x [expr {$row_end - 0.3}]
+    ::columns::paint_box metal3 [expr {$vbp_x - 0.3}] [expr {$track(VBP) - 0.15}] [expr {$vbp_x + 0.3}] [expr {$track(VBP) + 0.15}]
+    ::block::tag VBP metal3 $vbp_x $track(VBP)
+    ::block::tag CK metal3 [expr {($cx + $ck_x) / 2.0}] $ck_run
+
+    return [dict create width $width height [expr {$top + $rail_half}] tracks {}]
+}

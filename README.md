@@ -43,6 +43,10 @@ The configurations are `signoff/ring_timebase.toml` and `signoff/diff_ring.toml`
 
 The stage generator draws every transistor with the kit's device generator (`sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`) and routes them in columns. A device wider than 5 um is drawn with fingers of at most 5 um, and the record gives the schematic the same finger count. See `doc/layout.md`.
 
+The block's schematic `xschem/ring_timebase.sch` is written by the tool from the block record, because xschem can't repeat a stage N times with alternating parking. Don't edit it by hand. After you change the record or `illtoc/schematic.tcl`, write it afresh with `tclsh bin/illtoc top-schematic sizing/ring_timebase.tcl xschem/ring_timebase.sch`, and the tests fail until you do. The Makefile netlists its own copy in `build/`. Each stage is placed with `xschem/ring_stage_cell.sym`, which netlists as one instance line of the stage cell that its `cell` attribute names, so xschem never descends into `ring_stage.sch` from the block. The symbol must not be named `ring_stage.sym`, because xschem would then add its `cell` attribute to the stage cells' `.subckt` lines. To open the block in xschem, set `XSCHEM_USER_LIBRARY_PATH` to the `xschem/` folder. The bias cell `ring_bias` takes its sizes from the record through `tcleval()`, as the stage does.
+
+`build/netlist/ring_timebase.spice` holds the subcircuits of both stage cells, the bias and bit 0 ahead of the block, and leaves the kit's standard cells to `sg13g2_stdcell.spice`, which your testbench includes. The testbench also includes `build/sizing/ring_timebase.spice`, which sets `vctrl` to the record's Vctrl.
+
 ## Repository
 
 | Folder | Contents |
