@@ -212,6 +212,26 @@ proc ::columns::build {top columns options} {
         }
         lassign $ends nmos_end nmos_hop nmos_nets pmos_end pmos_hop pmos_nets
         set middle [dict get $column middle]
+
+        # Take each stack of a split column out on its own net, sharing one lane
+        if {[llength $middle] == 2} {
+            if {$nmos_hop || $pmos_hop || $nmos_end eq "" || $pmos_end eq ""} {
+                return -code error "split column {$middle} needs both stacks, each ending on a contact"
+            }
+            dict for {key points} $bars {
+                lassign $key type net
+                bar [expr {$contact_x + $landing / 2.0 + ($net % 2) * $lane_pitch}] $points
+            }
+            set middle_lane [expr {$right + $lane_clearance + $landing / 2.0}]
+            foreach end [list $nmos_end $pmos_end] net $middle {
+                set end_y [center_y $end]
+                paint_box metal1 [lindex $end 0] [expr {$end_y - $landing / 2.0}] $middle_lane [expr {$end_y + $landing / 2.0}]
+                lappend terminals [list $column_index right $net $end_y [list $net $middle_lane] {}]
+            }
+            set x [expr {$middle_lane + $landing / 2.0}]
+            incr column_index
+            continue
+        }
         if {!$nmos_hop && !$pmos_hop} {
             if {$nmos_end ne "" && $pmos_end ne ""} {
                 strap $nmos_end $pmos_end

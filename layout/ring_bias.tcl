@@ -10,21 +10,18 @@ proc ring_bias {cell record height} {
         set count($device) $fingers
     }
 
-    # Capacitor on VCTRL to VSS
-    set vctrl_cap [dict create middle VSS \
-        nmos [list [list cct {*}$size(decap_vctrl) VCTRL $count(decap_vctrl)]] pmos {}]
+    # Capacitors on VCTRL to VSS and on VBP to VDD, in one split column
+    set capacitors [dict create middle {VSS VDD} \
+        nmos [list [list cct {*}$size(decap_vctrl) VCTRL $count(decap_vctrl)]] \
+        pmos [list [list cbp {*}$size(decap_vbp) VBP $count(decap_vbp)]]]
 
     # Replica and diode, each under a replica of its switch
     set branch [dict create middle VBP \
         nmos [list [list rsw {*}$size(replica_switch) VDD $count(replica_switch)] [list rep {*}$size(replica) VCTRL $count(replica)]] \
         pmos [list [list dsw {*}$size(diode_switch) VSS $count(diode_switch)] [list dio {*}$size(diode) VBP $count(diode)]]]
 
-    # Capacitor on VBP to VDD
-    set vbp_cap [dict create middle VDD \
-        nmos {} pmos [list [list cbp {*}$size(decap_vbp) VBP $count(decap_vbp)]]]
-
     load $cell
-    return [::columns::build $cell [list $vctrl_cap $branch $vbp_cap] [dict create \
+    return [::columns::build $cell [list $capacitors $branch] [dict create \
         ports {VCTRL both VBP both VDD both VSS both} \
         order {GATE VCTRL {IN OUT} VBP GATE_B} height $height]]
 }
