@@ -30,17 +30,34 @@ if {[llength $files] == 0} {
     puts "tests: no test files in $here"
     exit 1
 }
+
+# Have tcltest name each test as it starts, besides the failures
+set ::env(TCLTEST_OPTIONS) {-verbose {body start}}
+
 foreach file $files {
     set name [file tail $file]
     puts "tests: running $name"
     flush stdout
-    set status [catch {exec [info nameofexecutable] $file 2>@1} output]
+
+    # Stream the file's output while keeping it for the summary
+    set output ""
+    set channel [open |[list [info nameofexecutable] $file 2>@1] r]
+    while {[gets $channel line] >= 0} {
+        append output $line \n
+        if {[regexp {^---- (\S+) start$} $line -> test]} {
+            puts "tests: $name: $test"
+        } else {
+            puts $line
+        }
+        flush stdout
+    }
+    catch {close $channel}
+
     set summary [regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total ok skipped bad]
     foreach {-> test} [regexp -all -inline -line {^==== (\S+) FAILED} $output] {
         lappend failures $test
     }
     if {!$summary} {
-        puts $output
         puts "tests: $name ended without a summary"
         lappend broken $name
         continue
@@ -51,9 +68,6 @@ foreach file $files {
     }
     incr passed $ok
     incr failed $bad
-    if {$bad > 0} {
-        puts $output
-    }
     puts "tests: $name: $ok passed, $bad failed"
 }
 

@@ -1,4 +1,4 @@
-# tspc_toggle benches
+# Bench decks on stand-in cells
 
 package require tcltest
 namespace import ::tcltest::*
@@ -14,6 +14,13 @@ set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceini
 set runs 0
 set started [clock milliseconds]
 
+# Cell of each deck and the prefix of its stand-ins
+set cells {
+    tspc.sp {tspc_toggle tspc_standin}
+    tspc_hold.sp {tspc_toggle tspc_standin}
+    freq.sp {ring_timebase freq_standin}
+}
+
 proc say {text} {
     puts "benches: $text"
     flush stdout
@@ -21,22 +28,32 @@ proc say {text} {
 
 # Run a bench deck on a stand-in cell and collect what ngspice printed.
 # The result is a dict with the exit status, the problem lines, the
-# name = value figures and the speed bench's run lines.
+# name = value figures, the speed bench's run lines and the lines that
+# begin with the deck's name and a colon.
 proc bench {deck standin} {
     set folder [file join $::root build tests benches [file rootname $deck] $standin]
     file delete -force $folder
     file mkdir $folder
+    lassign [dict get $::cells $deck] subcircuit prefix
 
     # Swap the cell netlist for the stand-in
     set channel [open [file join $::root benches $deck] r]
     set lines [split [read $channel] \n]
     close $channel
-    set index [lsearch -exact $lines {.include ../build/netlist/tspc_toggle.spice}]
+    set index [lsearch -exact $lines ".include ../build/netlist/$subcircuit.spice"]
     if {$index < 0} {
-        error "$deck has no line '.include ../build/netlist/tspc_toggle.spice'"
+        error "$deck has no line '.include ../build/netlist/$subcircuit.spice'"
     }
-    set cell tspc_standin_$standin.spice
+    set cell ${prefix}_$standin.spice
     set lines [lreplace $lines $index $index ".include $cell"]
+
+    # Swap the record's bench parameters for the fixed ones of the tests
+    set index [lsearch -exact $lines ".include ../build/sizing/$subcircuit.spice"]
+    if {$index >= 0} {
+        set params [file rootname $deck]_params.spice
+        set lines [lreplace $lines $index $index ".include $params"]
+        file copy [file join $::here cases $params] $folder
+    }
     set channel [open [file join $folder $deck] w]
     puts -nonewline $channel [join $lines \n]
     close $channel
@@ -69,12 +86,13 @@ proc bench {deck standin} {
         }
     }
 
-    # Collect problems, figures and runs. Warnings count as problems, because
-    # ngspice drops an instance line it cannot read with only a warning and
-    # simulates the rest.
+    # Collect problems, figures, runs and notes. Warnings count as problems,
+    # because ngspice drops an instance line it cannot read with only a
+    # warning and simulates the rest.
     set problems {}
     set figures {}
     set speed {}
+    set notes {}
     foreach line [split $output \n] {
         if {[regexp -nocase {error|warning|fatal|failed!|aborted|interrupted} $line]} {
             lappend problems [string trim $line]
@@ -85,9 +103,12 @@ proc bench {deck standin} {
         if {[regexp {^tspc: run \d+ at (\S+) GHz and \S+ V (divides by two|fails)$} $line -> ghz verdict]} {
             lappend speed $ghz [expr {$verdict eq "fails" ? "fail" : "pass"}]
         }
+        if {[string match "[file rootname $deck]: *" $line]} {
+            lappend notes $line
+        }
     }
     say "$deck on $cell: exit $exit, [llength $problems] problem lines, [dict size $figures] figures, $seconds s"
-    return [dict create exit $exit problems $problems figures $figures speed $speed folder $folder]
+    return [dict create exit $exit problems $problems figures $figures speed $speed notes $notes folder $folder]
 }
 
 # Return the named figures in the given formats, or fail the test unless
@@ -131,6 +152,33 @@ proc outcome {run names} {
     }
     say "outcome $result"
     return $result
+}
+
+# Tell whether the frequency bench typed the ring as running or stalled,
+# with its rising crossings in the window
+proc typed {run} {
+    set result untyped
+    foreach line [dict get $run notes] {
+        if {[regexp {^freq: no oscillation, (\d+) rising crossings} $line -> edges]} {
+            set result [list stalled $edges]
+        } elseif {[regexp {^freq: (\d+) rising crossings of R0 cover only} $line -> edges]} {
+            set result [list short $edges]
+        } elseif {[regexp {^freq: (\d+) rising crossings of R0 span} $line -> edges]} {
+            set result [list running $edges]
+        }
+    }
+    say "typed $result"
+    return $result
+}
+
+# Compare a measured figure with a known value to a relative tolerance
+proc near {run name expected tolerance} {
+    set value [dict get [measured $run [list $name %.9g]] $name]
+    set error [expr {abs($value / $expected - 1)}]
+    if {$error <= $tolerance} {
+        return "within [expr {100 * $tolerance}] %"
+    }
+    return "off by [format %.3f [expr {100 * $error}]] %"
 }
 
 # Speed bench, cells that divide
@@ -206,6 +254,64 @@ test tspc-hold-garbled {a garbled cell netlist line ends in an error with no fig
 test tspc-hold-failed-run {a cell with no operating point ends in an error with no figure} -body {
     outcome [bench tspc_hold.sp misspelled_node] {droop_v toggled}
 } -result {failed droop_v absent toggled absent}
+
+# Frequency bench, rings that run
+test freq-known {a ring whose period drops from 1.25 to 0.95 ns before the window reads 1/0.95 ns} -body {
+    set run [bench freq.sp known]
+    list [typed $run] [near $run f_ghz [expr {1 / 0.95}] 0.001]
+} -result {{running 6} {within 0.1 %}}
+
+test freq-span-long {four crossings 1.02 ns apart cover 3.06 ns, just over 3 ns, and read 1/1.02 ns} -body {
+    set run [bench freq.sp span_long]
+    list [typed $run] [near $run f_ghz [expr {1 / 1.02}] 0.001]
+} -result {{running 4} {within 0.1 %}}
+
+test freq-span-short {four crossings 0.98 ns apart cover 2.94 ns, just under 3 ns, so no figure is printed} -body {
+    set run [bench freq.sp span_short]
+    list {*}[outcome $run f_ghz] {*}[typed $run]
+} -result {clean f_ghz absent short 4}
+
+test freq-three-crossings {three crossings 2.2 ns apart, the last 50 ps before the window closes, read 1/2.2 ns} -body {
+    set run [bench freq.sp three]
+    list [typed $run] [near $run f_ghz [expr {1 / 2.2}] 0.001]
+} -result {{running 3} {within 0.1 %}}
+
+# Frequency bench, rings that stall
+test freq-two-early {a crossing 50 ps before the window opens leaves two, so the ring is stalled and no figure is printed} -body {
+    set run [bench freq.sp two_early]
+    list {*}[outcome $run f_ghz] {*}[typed $run]
+} -result {clean f_ghz absent stalled 2}
+
+test freq-two-late {a crossing 50 ps after the window closes leaves two, so the ring is stalled and no figure is printed} -body {
+    set run [bench freq.sp two_late]
+    list {*}[outcome $run f_ghz] {*}[typed $run]
+} -result {clean f_ghz absent stalled 2}
+
+test freq-stops {a ring that stops after two crossings in the window is stalled and no figure is printed} -body {
+    set run [bench freq.sp stops]
+    list {*}[outcome $run f_ghz] {*}[typed $run]
+} -result {clean f_ghz absent stalled 2}
+
+test freq-parked {a ring parked low is stalled and no figure is printed} -body {
+    set run [bench freq.sp parked]
+    list {*}[outcome $run f_ghz] {*}[typed $run]
+} -result {clean f_ghz absent stalled 0}
+
+# Frequency bench, broken inputs
+test freq-missing-include {a missing block netlist ends in an error with no figure} -body {
+    set run [bench freq.sp absent]
+    list {*}[outcome $run f_ghz] {*}[typed $run]
+} -result {failed f_ghz absent untyped}
+
+test freq-garbled {a garbled block netlist line ends in an error with no figure} -body {
+    set run [bench freq.sp garbled]
+    list {*}[outcome $run f_ghz] {*}[typed $run]
+} -result {failed f_ghz absent untyped}
+
+test freq-no-tap {a block without the net R0 ends in an error with no figure} -body {
+    set run [bench freq.sp no_tap]
+    list {*}[outcome $run f_ghz] {*}[typed $run]
+} -result {failed f_ghz absent untyped}
 
 say "$runs ngspice runs in [expr {([clock milliseconds] - $started) / 1000}] s"
 cleanupTests
