@@ -39,6 +39,9 @@ A cell script passes a list of columns and these options to `columns::build`. A 
 | `shared` | pairs of nets that take one track height, one from the left edge and one to the right |
 | `order` | nets, bottom to top, whose tracks are spread evenly over the cell, so that variants of a cell keep the same track heights |
 | `labels` | middle nets that get an internal label, so that benches can probe them after extraction |
+| `height` | the cell's height in um, at least what its stacks need. The extra height goes between the NMOS and PMOS stacks, so a cell can take the height and the track heights of a cell it abuts. |
+
+A gate or a middle net on VDD or VSS takes a metal 2 lane to its rail instead of a track. A column whose `middle` is two nets, NMOS first, is split: its stacks are not joined, and each stack's far end leaves on its own net. The bias cell uses a split column to stand its two MOS capacitors one above the other.
 
 ## Fingers
 
@@ -56,7 +59,7 @@ Sign-off LVS compares the total width of each device, not its finger count, beca
 
 `layout/ring_stage.tcl` draws one stage from a record. The main column holds, from VSS up, the NMOS switch (GATE), the NMOS source (VCTRL) and the inverter NMOS (IN), and from VDD down the PMOS switch (GATE_B), the PMOS source (VBP) and the inverter PMOS (IN), with OUT in the middle. A second column holds the parking device, an NMOS to VSS gated by GATE_B when the stage parks low and a PMOS to VDD gated by GATE when it parks high.
 
-IN enters on the left edge and OUT leaves on the right edge on one metal 3 track, so stages abut in a row. VCTRL, VBP, GATE and GATE_B run from edge to edge on metal 3, and the rails run from edge to edge on metal 1. Because the tracks are ordered, a stage parked low and one parked high from the same record have the same track heights and the same height, so they can alternate in a row. Place the next stage at the right edge of the previous one's bounding box. A row of ring_stage_draft_low and ring_stage_draft_high placed so was clean in the kit's DRC deck in a scratch `signoff run --only drc` outside CI. A row of ring_stage_wide_low and a copy of it parked high, alternating four stages long, was clean in Magic's full DRC style and in the kit's deck, in a scratch check on the working tree on top of commit a7f7326. CI will check such rows once the block is drawn.
+IN enters on the left edge and OUT leaves on the right edge on one metal 3 track, so stages abut in a row. VCTRL, VBP, GATE and GATE_B run from edge to edge on metal 3, and the rails run from edge to edge on metal 1. Because the tracks are ordered, a stage parked low and one parked high from the same record have the same track heights and the same height, so they can alternate in a row. Place the next stage at the right edge of the previous one's bounding box. A row of ring_stage_draft_low and ring_stage_draft_high placed so was clean in the kit's DRC deck in a scratch `signoff run --only drc` outside CI. A row of ring_stage_wide_low and a copy of it parked high, alternating four stages long, was clean in Magic's full DRC style and in the kit's deck, in a scratch check on the working tree on top of commit a7f7326. The block (below) abuts ring_stage_low and ring_stage_high in this way, and CI checks it in every run.
 
 | Cell | Record | Parks | Fingers (NMOS switch, PMOS switch, PMOS source) | Size (um) | Area (um2) |
 |---|---|---|---|---|---|
@@ -71,6 +74,33 @@ IN enters on the left edge and OUT leaves on the right edge on one metal 3 track
 The wide record (`tests/cases/record_wide.tcl`) holds the stage study's starting point: a 9 um NMOS switch, a 13.5 um PMOS switch, a 6.3 um PMOS source and a 4.5 um inverter PMOS. In the largest record, the NMOS source and the inverter PMOS are two fingers as well.
 
 The sizes are those that `make views` printed, and the areas those that `signoff run signoff/ring_timebase.toml --only drc,lvs,pex -j 2` reported, both on the working tree on top of commit a7f7326, and for the block's two cells on commit 97a91af. The areas are a little larger than width times height, because the N-well reaches 0.3 um past the top rail. The draft and smallest cells and tspc_toggle are the same, shape for shape, as those built from commit a7f7326 (compared with `strmxor`).
+
+## Bias
+
+`layout/ring_bias.tcl` draws the bias branch from a record, with the sizes of `illtoc::record::bias_devices`. The split column holds the 4 by 4 um NMOS capacitor on VCTRL under the 4 by 4 um PMOS capacitor on VBP. The main column holds, from VSS up, the replica of the NMOS switch (gate on VDD) and the NMOS replica source (VCTRL), and from VDD down the replica of the PMOS switch (gate on VSS) and the diode PMOS, with VBP in the middle. The cell takes the stage's height and track order, so its VCTRL and VBP tracks meet the stages' when the two abut. From the block record it is 16.58 by 13.64 um, and sign-off gives it 231.13 um2.
+
+## Block
+
+`layout/ring_timebase.tcl` draws the whole block in one Magic run. It draws both stage cells, the bias and bit 0 with their own generators, reads the kit's standard cells from the kit's GDS after `gds readonly true`, and places everything in two rows.
+
+| Row | From left to right |
+|---|---|
+| ring row, on the VSS rail at y = 0 | stages 0 to N-1 (parked low, high, low), the bias, a 1.2 um gap for the VSS strap, bit 0 (`tspc_toggle`) |
+| kit row, upside down above the ring row | the gate inverter (`sg13g2_inv_2`), the tap buffer (`sg13g2_inv_1`, `sg13g2_inv_2`), bits 1 to 4 (`sg13g2_dfrbp_1`) |
+
+The kit row shares VDD with the ring row, but it is lifted 0.4 um off the ring's VDD rail, because the two rows' tap contacts would otherwise break Cnt.b and nSD.b. Metal 1 fills the rail between them. The stage tracks (metal 3) meet by abutment. The block's own wiring runs vertically on metal 4 and along the kit row on metal 3 and metal 2:
+
+| Net | Route |
+|---|---|
+| R(N-1) to R0 (return wire) | metal 4 from the last stage's OUT track down to the VSS rail, along the row over the rail, and up to the first stage's IN track |
+| GATE, GATE_B | metal 4 from the stage tracks up to the gate inverter |
+| R0 to CK | metal 4 from the R0 track up to the tap buffer, then metal 3 along the kit row and metal 4 down to bit 0's CK track |
+| RESET_B | metal 3 along the kit row over the flops, metal 4 down to bit 0 |
+| Q0_B to Q4_B | metal 3 along the kit row from each bit's Q_N to the next bit's CLK; D is tied to Q_N on metal 2 inside each flop |
+| VSS | the ring row's rail, and metal 4 in the strap gap up to the kit row's VSS rail |
+| VDD | the shared rail, and metal 1 straps from bit 0's VDD rail up to it |
+
+Every port is labelled in the top cell: VDD and VSS on metal 1, VCTRL, RESET_B and Q0 on metal 3, GATE on metal 4, Q1 to Q4 on metal 2 over each flop's Q. The ring nodes R0 to R(N-1), VBP and CK carry labels in the top cell too, so benches can probe them after extraction (`v(xdut.r0)`). The block is 80.05 by 18.04 um, and sign-off gives it 1445.6 um2, with 196 devices in LVS (`signoff run signoff/ring_timebase.toml --only drc,lvs,pex` on commit a48b1b9).
 
 `layout/tspc_toggle.tcl` draws the counter's bit 0 in seven columns with fixed sizes, every device one finger. It is 24.03 um by 7.85 um, and sign-off gives it 195.89 um2 in the same run (see `doc/tspc_toggle.md`).
 
