@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (Illtoc architecture) was reviewed before any design work by reviewers who had only the requirements and the plan, and a second set of cases was raised later against the same plan. The tables keep each failing case, what the plan does about it and the test or run that covers it. A row is closed only when the test or run that covers it exists: a test must run in CI, and a study run must be named in ``doc/topology_study.md``. Severity is the review's.
+The plan (Illtoc architecture) was reviewed before any design work by reviewers who had only the requirements and the plan, and a second set of cases was raised later against the same plan. The tables keep each failing case, what the plan does about it and the test or run that covers it. A row is closed only when the test or run that covers it exists: a test must run in CI, and a study run must be named in the document that reports it (``doc/topology_study.md``, ``doc/ring_timebase.md``). Severity is the review's.
 
 First review
 ------------
@@ -102,13 +102,13 @@ The plan's stage-topology section and its current and supply budgets were change
      - Schematic and extraction disagree. The same draft stage ran at 0.89 GHz in a trial deck and at 1.02 GHz in a deck of extracted cells, and a like-for-like deck gave 1.124 GHz on the schematic against 1.024 GHz extracted.
      - medium
      - The extraction cost is stated, and the study sizes with the extracted node load.
-     - Attempts 2 to 5 of the study run on extracted stages. ``study/crosscheck.tcl`` runs the chosen record on schematic and on extracted stages, each with the return wire, and the extracted ring ran 0.8 % faster at the null (1.003 against 0.995 GHz). The block's own comparison on its extracted row does not exist yet.
-     - open
+     - Attempts 2 to 5 of the study run on extracted stages. ``study/crosscheck.tcl`` runs the chosen record on schematic and on extracted stages, each with the return wire, and the extracted ring ran 0.8 % faster at the null (1.003 against 0.995 GHz). ``study/block.tcl`` runs the drawn block, extracted with R and C, against the study's ring at the record's Vctrl: the block runs 2.2 % faster (1.0251 against 1.0029 GHz, run named in ``doc/ring_timebase.md``). The block is signed off on its extracted netlist in every CI run.
+     - closed
    * - 12
      - Wiring per ring node. Flat sizings make stages 22 to 25 um long with one finger per device, and the return wire of a three-stage row adds about 8 to 11 fF to one node, against 2 fF in the trials.
      - medium
      - The study takes its node load from an extracted stage and the return wire, and weighs N = 5, a folded row and devices drawn with fingers.
-     - Devices wider than 5 um are drawn with fingers, so the chosen stage is 12.7 um wide and its three-stage return wire is estimated at 6.0 fF. Every attempt from 2 on runs on extracted stages with that wire, and attempt 4 weighs N = 5 and a folded row. The block's issue replaces the estimate with its extracted row.
+     - Devices wider than 5 um are drawn with fingers, so the chosen stage is 12.7 um wide and its three-stage return wire is estimated at 6.0 fF. Every attempt from 2 on runs on extracted stages with that wire, and attempt 4 weighs N = 5 and a folded row. The drawn row replaced the estimate: the return node R2 carries 9.07 fF of wiring in the extracted block, against 10.84 fF in the study (4.80 fF in the cells and 6.04 fF estimated), and R0 carries 5.97 fF with its tap wire (``study/block.tcl``, ``doc/ring_timebase.md``).
      - closed
    * - 13
      - Current split without margin. 160 + 100 + 40 uA reached 300 uA exactly, and the 100 uA counter line used flops on their schematics, while the Liberty gives them up to 71 uA.

@@ -2,10 +2,12 @@
 
 Illtoc sizes gated ring-oscillator time bases for time-over-threshold converters on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V), and signs off the blocks it sizes. A sizing record, one Tcl dict, parameterises the xschem schematics, the ngspice benches and the Magic layout generators, so that every view of a block is built from the same sizes.
 
-The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. Its stage and bias were chosen by a topology study at schematic level (`doc/topology_study.md`), which wrote the block's sizing record `sizing/ring_timebase.tcl`. In this release the cells the block is made of are drawn and signed off:
+The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. Its stage and bias were chosen by a topology study at schematic level (`doc/topology_study.md`), which wrote the block's sizing record `sizing/ring_timebase.tcl`. In this release the block is drawn whole, with DRC, LVS and extraction in every CI run, and its first figure is measured on the extracted netlist (`doc/ring_timebase.md`). These cells are drawn and signed off:
 
 | Cell | What it is | Built from |
 |---|---|---|
+| `ring_timebase` | the block: three stages, the bias, the gate driver, the tap buffer and the 5-bit counter | `sizing/ring_timebase.tcl` |
+| `ring_bias` | the block's bias branch with its MOS capacitors | `sizing/ring_timebase.tcl` |
 | `ring_stage_low`, `ring_stage_high` | the block's stage at its record's sizes, parked low and parked high | `sizing/ring_timebase.tcl` |
 | `ring_stage_draft_low`, `ring_stage_draft_high` | one ring stage at the draft record, parked low and parked high | `tests/cases/record_draft.tcl` |
 | `ring_stage_min_high`, `ring_stage_max_low` | one ring stage at the smallest and largest sizes the search may choose | `tests/cases/record_min.tcl`, `record_max.tcl` |
@@ -60,8 +62,8 @@ The block's schematic `xschem/ring_timebase.sch` is written by the tool from the
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, the locked tables and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) |
-| `doc/` | design review, topology study, layout notes, tspc_toggle |
+| `doc/` | design review, topology study, the block, layout notes, tspc_toggle |
 
 ## Topology study
 
-The study measures candidate stages in ngspice at schematic level, on their extracted stage cells, and is not part of CI. You run one attempt with `tclsh study/run.tcl attempt5` after `make views`, and it writes `study/results/attempt5.tcl` and `.md`. It uses every core of the machine unless you set `ILLTOC_JOBS`. `doc/topology_study.md` describes the figures, the attempts and the choice.
+The study measures candidate stages in ngspice at schematic level, on their extracted stage cells, and is not part of CI. You run one attempt with `tclsh study/run.tcl attempt5` after `make views`, and it writes `study/results/attempt5.tcl` and `.md`. It uses every core of the machine unless you set `ILLTOC_JOBS`. `doc/topology_study.md` describes the figures, the attempts and the choice. `tclsh study/block.tcl` runs the extracted block against the study's ring and writes `study/results/block.md`.

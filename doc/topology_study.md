@@ -75,7 +75,7 @@ The budgets that the choice must meet are the plan's: reach ratio at least 1.25 
 
 Each candidate's stage is drawn parked low and parked high by the same Magic generator as the block's cells (`study/load.tcl`), netlisted from the same schematic, and extracted with `signoff extract` on a scratch configuration. The ring deck then uses the extracted cells in place of the schematic stage, so the wiring inside a stage and its devices' layout parasitics load the nodes as they will in the block. The node wiring column of the tables gives the capacitance on the IN and OUT nets of the low cell, for reference.
 
-The wire that closes the ring from the last stage back to the first is not in any cell. It is estimated as N times the stage width, at the capacitance per um of the extracted stage's edge-to-edge metal 3 tracks (VCTRL, VBP and GATE, each with its lane and gate contact, so the rate is on the high side), and placed as a capacitor on the last node. For the chosen stage this is 6.04 fF. The block's issue replaces this estimate with the extracted row.
+The wire that closes the ring from the last stage back to the first is not in any cell. It is estimated as N times the stage width, at the capacitance per um of the extracted stage's edge-to-edge metal 3 tracks (VCTRL, VBP and GATE, each with its lane and gate contact, so the rate is on the high side), and placed as a capacitor on the last node. For the chosen stage this is 6.04 fF. In the drawn block the return node carries 9.07 fF, against 10.84 fF here (`doc/ring_timebase.md`).
 
 A first pass of the study loaded the schematic stage with the extracted IN and OUT wiring as a capacitor on every node, as the plan's c_wire does. `study/crosscheck.tcl` runs the chosen record three ways at the same points: the schematic stages with the return wire, the same with the extracted wiring lumped on every node, and the extracted stages with the return wire.
 
