@@ -144,3 +144,14 @@ proc ::columns::bar {x points} {
     paint_box metal2 [expr {$x - $landing / 2.0}] [expr {$low - $landing / 2.0}] \
         [expr {$x + $landing / 2.0}] [expr {$high + $landing / 2.0}]
 }
+
+# Fill arrays of sizes {width length} in um and finger counts from a
+# record's devices
+proc ::columns::sizes {devices size_array count_array} {
+    upvar $size_array size $count_array count
+    dict for {device entry} $devices {
+        lassign $entry width length fingers
+        set size($device) [list [::illtoc::record::um $width] [::illtoc::record::um $length]]
+        set count($device) $fingers
+    }
+}

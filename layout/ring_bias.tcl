@@ -3,12 +3,7 @@
 # The cell takes the stage's height and track order, so its VCTRL and VBP
 # tracks meet the first stage's when the two abut.
 proc ring_bias {cell record height} {
-    set devices [::illtoc::record::bias_devices $record]
-    foreach device [dict keys $devices] {
-        lassign [dict get $devices $device] width length fingers
-        set size($device) [list [::illtoc::record::um $width] [::illtoc::record::um $length]]
-        set count($device) $fingers
-    }
+    ::columns::sizes [::illtoc::record::bias_devices $record] size count
 
     # Capacitors on VCTRL to VSS and on VBP to VDD, in one split column
     set capacitors [dict create middle {VSS VDD} \

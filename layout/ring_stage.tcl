@@ -1,12 +1,7 @@
 # Ring stage from a sizing record
 
 proc ring_stage {cell record park} {
-    set devices [::illtoc::record::devices $record]
-    foreach device [dict keys $devices] {
-        lassign [dict get $devices $device] width length fingers
-        set size($device) [list [::illtoc::record::um $width] [::illtoc::record::um $length]]
-        set count($device) $fingers
-    }
+    ::columns::sizes [::illtoc::record::devices $record] size count
 
     # Main column, rails to the inverter
     set main [dict create middle OUT \
