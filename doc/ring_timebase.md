@@ -75,6 +75,8 @@ The extracted block runs 2.2 % faster than the study's ring at the same VCTRL. T
 | fewer than 3 crossings | `freq: no oscillation` with an upper bound, and no figure |
 | a transient that stops early | a line saying so, and no figure |
 
+At tt the testbench reads 1.026 GHz on the extracted block (`signoff sim signoff/ring_timebase.toml freq --samples 0` on commit e76e376). `study/block.tcl` measured 1.0251 GHz on the same netlist with the driver's own edge code over a later window, so the two computations agree within 0.1 %, which would catch a period counted twice or a wrong span. Over the 40 mismatch samples, sigma(f)/f is 1.34 % against the stretch row's 3 % (`signoff run signoff/ring_timebase.toml` on commit bde38d3).
+
 A missing figure fails the row in sign-off, so a stalled ring is never read as a frequency. The testbench uses the KLU solver (`.option klu`), which runs the extracted block about three times faster than the default solver and gave the same 16 edge times to seven digits in a scratch run on the block of commit a48b1b9 (16 ns in 19 s against 57 s). On some mismatch samples the operating point then needs gmin stepping, which ngspice reports as a warning about a singular matrix before it completes. `tests/benches.test` runs the testbench on stand-in blocks for each line of the table, for crossings 50 ps either side of the window, and for a missing or garbled netlist.
 
 ## Fault
