@@ -40,7 +40,6 @@ proc ::block::place {cell name x y {flip 0}} {
     } else {
         getcell $cell child 0 0 parent [::columns::snap $x]um [::columns::snap $y]um
     }
-    set instance [lindex [instance list children] end]
     identify $name
     select clear
     return $name
