@@ -222,3 +222,37 @@ The study's choice and its proposed change to ``c_wire`` were reviewed by a revi
      - None in this release. Row 3 binds at tt only, where the chosen replica keeps 90 mV. The plan's replica rule names no corner, and should name tt.
      - The reviewer's runs. The block's supply bench runs at tt.
      - open
+
+Review of the block as drawn
+----------------------------
+
+Before the block was drawn, its topology as the study chose it (three stages, the bias replica over a replica of each switch, the MOS capacitors, the gate driver, the tap buffer and the counter) was reviewed by a reviewer who had only the requirements and a description of the changed part of the plan. The reviewer wrote their own decks at schematic level, with the plan's 6 fF on R2 as the only parasitic and a ``sg13g2_dfrbp_1`` toggle standing in for bit 0, and ran 19 of them. Checked and found sound in those runs: row 1 at every corner, supply and temperature end including sf and fs (at least 1.389 GHz at VCTRL 1.2 V, below 0.47 GHz at 0.3 V), the spread (1.2 %), the supply change at tt (6.1 % at 27 C, 9.1 % at -20 C), the current (205.7 uA at 0.99 GHz), the INL and DNL over one 30 ns gate at tt, ss and ff (at most 0.30 and 0.16 LSB), start-up and the first edge (0.5 to 0.7 periods), parking, and sigma(f)/f over 40 mismatch samples (1.62 %). Not checked: row 4, the project's bit 0, layout and extraction, supply impedance, and gates closer than 4 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status
+   * - B1
+     - The bias replica leaves saturation at ss, 1.08 V, at the VCTRL that trims the ring to 1 GHz (vds minus vdss of -41 mV at -20 C and -101 mV at 80 C, +7 mV at fs, 80 C). With VCTRL held there, the ss frequency rises 25 to 27 % from 1.08 to 1.32 V, against 6 % at tt. This is R5 with the trimmed VCTRL.
+     - medium
+     - None in this release. Row 3 binds at tt, where the replica keeps its margin, and every ss row is taken at one supply. The reviewer's fix, ap 6 with a diode of 3.94/0.5 um, gave +99 to +125 mV at ss, 1.08 V, but it changes the null, the current and rows 2 to 5, so it belongs to the sizing search, which must hold the replica margin at the trimmed VCTRL of every corner.
+     - The reviewer's runs. The sizing search does not exist yet.
+     - open
+   * - B2
+     - An edge in flight when GATE falls still reaches the counter. The NMOS switches open at once, the PMOS switches one inverter delay later, and R0 rises after the gate has closed. The reviewer saw a CK runt of 0.69 V (58 % of VDD) at tt for a 10.40 ns gate. On the extracted block at tt, R0 peaked at 0.43 to 1.14 V after the gate closed. For gates of 10.15 to 10.40 ns CK made a full edge after the stop and the code was 11, for 10.10 ns R0 reached 0.64 V, CK stayed low and the code was 10, and the code read 1.5 ns and 3 ns after the stop agreed at every one of 21 gate widths from 10.00 to 11.00 ns (a scratch sweep in 50 ps steps on the extracted block of commit a48b1b9, outside CI). A runt at the buffer's threshold, and what bit 0 does with it, were not resolved at that step.
+     - medium
+     - The tot bench's stop-phase sweep bisects the code change to well below 2 ps at both parities. If it finds a wrong code, the stop is retimed, or the tap is gated with GATE through ``sg13g2_nand2_1`` in place of ``sg13g2_inv_1``, which passed no late CK pulse in the reviewer's decks.
+     - Row tot.stop_errors of the block's tot bench, not built yet.
+     - open
+   * - B3
+     - The code depends on how long the ring was parked. The nodes between each switch and its source float while parked and drift for more than 1 us, so at restart they kick VBP (up to +84 mV) and VCTRL (down to -37 mV), and the first ten periods run up to 3.5 % slow. At ss, 1.08 V, -20 C the edge times of a 30 ns gate differ by 0.52 LSB between idle times of 35 ns, 1 us and DC (0.11 LSB at tt, 0.30 LSB at ff). Row 6 still held, with a single-gate INL of -0.30 LSB.
+     - low
+     - None in this release. The reviewer's stack with the sources at the rails and the switches next to the inverter cut the difference to 0.035 LSB, but it runs at 1.30 GHz at the same VCTRL, and it puts the switch next to the inverter, the order that the plan's trial found to follow VDD (41 % against 9 %). The tot bench must start its gates from a long park (the operating point) as well as after short ones.
+     - The block's tot bench, not built yet.
+     - open

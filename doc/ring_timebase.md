@@ -26,7 +26,7 @@ The subcircuit's port order is VDD VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4. The ne
 | bit 0 | `tspc_toggle` | clocked on rising edges of CK, see `doc/tspc_toggle.md` |
 | bits 1 to 4 | `sg13g2_dfrbp_1` | each clocked by the previous bit's complement output, D tied to its own Q_N |
 
-RESET_B clears all five bits. When GATE rises, the parked edge at stage 0 starts the ring, and the first rising edge of R0 reaches the counter about 0.6 ns later.
+RESET_B clears all five bits. When GATE rises, the parked edge at stage 0 starts the ring, and the first rising edge of R0 reaches the counter about 0.6 ns later. When GATE falls, the NMOS switches open at once and the PMOS switches one inverter delay later, so an edge that is in flight at the stop can still reach CK and be counted. The code then stands for a gate a little longer, and the stop-phase sweep of the tot testbench must show that it is always one of the two neighbouring codes (design review B2).
 
 ## Views
 
