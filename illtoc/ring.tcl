@@ -129,6 +129,21 @@ proc ::illtoc::ring::stage_lines {sizing} {
     return $lines
 }
 
+# VCTRL through its resistor, and GATE and RESET_B through kit inverters on
+# the given supply, as every deck drives them
+proc ::illtoc::ring::drive_lines {supply} {
+    variable gate_at
+    variable vctrl_ohms
+    return [list \
+        "vctrl VCTRL_IN 0 {vctrl}" \
+        "rctrl VCTRL_IN VCTRL $vctrl_ohms" \
+        "vgate GATE_IN 0 pwl(0 0 [expr {$gate_at - 50e-12}] 0 $gate_at {vdd})" \
+        "vreset RESET_IN 0 pwl(0 {vdd} [expr {$gate_at / 4}] {vdd} [expr {$gate_at / 2}] 0)" \
+        "xgate1 GATE_N GATE_IN $supply VSS sg13g2_inv_1" \
+        "xgate2 GATE GATE_N $supply VSS sg13g2_inv_2" \
+        "xreset RESET_B RESET_IN $supply VSS sg13g2_inv_1"]
+}
+
 # Deck of the starved ring with its bias, gate drive, tap buffer and bit 0
 #
 # point holds corner, vdd, temp and vctrl, and may ask for current (ring,
@@ -139,7 +154,6 @@ proc ::illtoc::ring::deck {sizing point} {
     variable gate_at
     variable settle
     variable window
-    variable vctrl_ohms
     variable root
 
     check $sizing $point
@@ -186,14 +200,8 @@ proc ::illtoc::ring::deck {sizing point} {
     lappend lines "vbuffer VDDB 0 {vdd}"
     lappend lines "vcount VDDC 0 {vdd}"
     lappend lines "vss VSS 0 0"
-    lappend lines "vctrl VCTRL_IN 0 {vctrl}"
-    lappend lines "rctrl VCTRL_IN VCTRL $vctrl_ohms"
-    lappend lines "vgate GATE_IN 0 pwl(0 0 [expr {$gate_at - 50e-12}] 0 $gate_at {vdd})"
-    lappend lines "vreset RESET_IN 0 pwl(0 {vdd} [expr {$gate_at / 4}] {vdd} [expr {$gate_at / 2}] 0)"
-    lappend lines "xgate1 GATE_N GATE_IN VDDC VSS sg13g2_inv_1"
-    lappend lines "xgate2 GATE GATE_N VDDC VSS sg13g2_inv_2"
+    lappend lines {*}[drive_lines VDDC]
     lappend lines "xgate3 GATE_B GATE VDDC VSS sg13g2_inv_2"
-    lappend lines "xreset RESET_B RESET_IN VDDC VSS sg13g2_inv_1"
 
     # Bias branch and decoupling
     lappend lines {*}[bias_lines $sizing]

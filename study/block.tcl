@@ -56,13 +56,7 @@ proc block_deck {netlist point} {
     lappend lines "vsupply VDD 0 {vdd}"
     lappend lines "vdrive VDDD 0 {vdd}"
     lappend lines "vss VSS 0 0"
-    lappend lines "vctrl VCTRL_IN 0 {vctrl}"
-    lappend lines "rctrl VCTRL_IN VCTRL $::illtoc::ring::vctrl_ohms"
-    lappend lines "vgate GATE_IN 0 pwl(0 0 [expr {$gate_at - 50e-12}] 0 $gate_at {vdd})"
-    lappend lines "vreset RESET_IN 0 pwl(0 {vdd} [expr {$gate_at / 4}] {vdd} [expr {$gate_at / 2}] 0)"
-    lappend lines "xgate1 GATE_N GATE_IN VDDD VSS sg13g2_inv_1"
-    lappend lines "xgate2 GATE GATE_N VDDD VSS sg13g2_inv_2"
-    lappend lines "xreset RESET_B RESET_IN VDDD VSS sg13g2_inv_1"
+    lappend lines {*}[::illtoc::ring::drive_lines VDDD]
     lappend lines "xdut VDD VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4 ring_timebase"
     for {set bit 0} {$bit <= 4} {incr bit} {
         lappend lines "xload$bit LOAD$bit Q$bit VDDD VSS sg13g2_inv_1"
