@@ -10,8 +10,9 @@ ring_timebase frequency at the record's Vctrl
 * with the same frequency to seven digits
 .option klu
 
-* drive supplies and VCTRL
+* drive the supplies (VDDA feeds the ring and its bias, VDD the rest) and VCTRL
 vsupply VDD 0 {vdd}
+vring VDDA 0 {vdd}
 vground VSS 0 0
 vcontrol VCTRL_IN 0 {vctrl}
 rcontrol VCTRL_IN VCTRL 10k
@@ -24,7 +25,7 @@ xgate1 GATE_N GATE_IN VDD VSS sg13g2_inv_1
 xgate2 GATE GATE_N VDD VSS sg13g2_inv_2
 
 * place the block and its loads
-xdut VDD VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4 ring_timebase
+xdut VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4 ring_timebase
 xload0 LOAD0 Q0 VDD VSS sg13g2_inv_1
 xload1 LOAD1 Q1 VDD VSS sg13g2_inv_1
 xload2 LOAD2 Q2 VDD VSS sg13g2_inv_1

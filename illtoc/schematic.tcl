@@ -17,7 +17,7 @@ namespace eval ::illtoc::schematic {
 
     # Ports of ring_timebase, in netlist order
     variable ports {
-        VDD iopin VSS iopin VCTRL ipin GATE ipin RESET_B ipin
+        VDD iopin VDDA iopin VSS iopin VCTRL ipin GATE ipin RESET_B ipin
         Q0 opin Q1 opin Q2 opin Q3 opin Q4 opin
     }
 
@@ -43,12 +43,12 @@ proc ::illtoc::schematic::ring_timebase_instances {record} {
         set previous [expr {($index + $stages - 1) % $stages}]
         lappend instances [list xstage$index ring_stage_cell.sym [list [expr {300 * $index}] 0] \
             "cell=[stage_cell $index]" \
-            [list IN R$previous OUT R$index VCTRL VCTRL VBP VBP GATE GATE GATE_B GATE_B VDD VDD VSS VSS]]
+            [list IN R$previous OUT R$index VCTRL VCTRL VBP VBP GATE GATE GATE_B GATE_B VDD VDDA VSS VSS]]
     }
 
     # Place the bias, the gate driver and the tap buffer under the ring
     lappend instances [list xbias ring_bias.sym {0 250} {} \
-        {VCTRL VCTRL VBP VBP VDD VDD VSS VSS}]
+        {VCTRL VCTRL VBP VBP VDD VDDA VSS VSS}]
     lappend instances [list xgate sg13g2_stdcells/sg13g2_inv_2.sym {300 250} $kit \
         {A GATE Y GATE_B}]
     lappend instances [list xtap1 sg13g2_stdcells/sg13g2_inv_1.sym {500 250} $kit \

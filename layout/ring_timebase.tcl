@@ -14,16 +14,21 @@ namespace eval ::block {
     # Half height of the kit cells' rails
     variable rail_half 0.22
 
-    # Lift of the kit row off the ring's VDD rail, which keeps the two
-    # rows' tap contacts and N+ regions apart (Cnt.b, nSD.b)
-    variable row_lift 0.4
+    # Lift of the kit row off the ring row. The kit row stands upright, so its
+    # VSS rail faces the ring's VDDA rail, and its substrate ties must keep
+    # 0.24 um from the ring's NWell (NW.f), which reaches 0.3 um above the
+    # ring row, while the inverters' ties reach 0.15 um below theirs. Its NWell, on VDD, then lies 2.14 um above the ring's, on
+    # VDDA (NW.b1 asks 1.8 um between NWells of different nets).
+    variable row_lift 0.7
 
     # Wires and via landings
     variable wire 0.3
     variable landing_long 0.48
+    variable metal1_space 0.18
 
-    # Gap between the ring row and bit 0, which holds the VSS strap
-    variable strap_gap 1.2
+    # Gap between the ring row and bit 0, which holds the VSS strap. The
+    # bias NWell is on VDDA and bit 0's on VDD, which asks 1.8 um (NW.b1).
+    variable strap_gap 1.8
 
     # Heights in the kit cells' frame of the metal 3 runs along the kit row
     variable run_ck 0.9
@@ -76,12 +81,11 @@ proc ::block::stack {x y lower upper {along y}} {
     }
 }
 
-# Point of a kit cell pin in the block, for a cell at x whose frame's
-# origin maps to y0 with y mirrored
+# Point of a kit cell pin in the block, for an upright cell placed at (x, y0)
 proc ::block::pin {cell name x y0} {
     variable pins
     lassign [dict get $pins $cell $name] px py
-    return [list [expr {$x + $px}] [expr {$y0 - $py}]]
+    return [list [expr {$x + $px}] [expr {$y0 + $py}]]
 }
 
 proc ::block::tag {name layer x y {port 0}} {
@@ -100,6 +104,7 @@ proc ring_timebase {cell record} {
     variable ::block::row_lift
     variable ::block::rail_half
     variable ::block::strap_gap
+    variable ::block::metal1_space
     variable ::block::run_ck
     variable ::block::run_reset
     variable ::block::run_chain
@@ -153,19 +158,20 @@ proc ring_timebase {cell record} {
         set bit0_track($net) [lindex [dict get $bit0 tracks $net] 1]
     }
 
-    # Place the kit row upside down on the ring's VDD rail
-    set top [expr {$height + $row_lift + $row_height}]
+    # Place the kit row upright above the ring row
+    set base [expr {$height + $row_lift}]
+    set top [expr {$base + $row_height}]
     set gate_x 1.0
     set tap_x [expr {[lindex $edges 1] - 0.47}]
     set buffer_x [expr {$tap_x + [dict get $widths sg13g2_inv_1]}]
     set flop_x [expr {$buffer_x + [dict get $widths sg13g2_inv_2]}]
-    ::block::place sg13g2_inv_2 gate_driver $gate_x $top 1
-    ::block::place sg13g2_inv_1 tap_buffer1 $tap_x $top 1
-    ::block::place sg13g2_inv_2 tap_buffer2 $buffer_x $top 1
+    ::block::place sg13g2_inv_2 gate_driver $gate_x $base
+    ::block::place sg13g2_inv_1 tap_buffer1 $tap_x $base
+    ::block::place sg13g2_inv_2 tap_buffer2 $buffer_x $base
     set flops {}
     for {set bit 1} {$bit <= 4} {incr bit} {
         set fx [expr {$flop_x + ($bit - 1) * [dict get $widths sg13g2_dfrbp_1]}]
-        ::block::place sg13g2_dfrbp_1 bit$bit $fx $top 1
+        ::block::place sg13g2_dfrbp_1 bit$bit $fx $base
         lappend flops $fx
     }
     set row_right [expr {[lindex $flops end] + [dict get $widths sg13g2_dfrbp_1]}]
@@ -173,23 +179,31 @@ proc ring_timebase {cell record} {
         set width $row_right
     }
 
-    # Join the rails across the block
+    # Join the rails: VSS under both rows, VDDA along the ring and the bias,
+    # the kit row's VSS under its cells and its VDD across the block
+    if {$row_right > $width - 0.6 - $metal1_space} {
+        return -code error "the kit row runs into bit 0's VDD strap"
+    }
     ::columns::paint_box metal1 0 0 $width 0.5
-    ::columns::paint_box metal1 0 [expr {$height - 0.5}] $width [expr {$height + $row_lift + $rail_half}]
+    ::columns::paint_box metal1 0 [expr {$height - 0.5}] $row_end $height
+    ::columns::paint_box metal1 0 [expr {$base - $rail_half}] $row_right [expr {$base + $rail_half}]
     ::columns::paint_box metal1 0 [expr {$top - $rail_half}] $width [expr {$top + $rail_half}]
 
     # Tie the kit row's VSS to the ring's in the strap gap, on metal 4
     # because the flop above the gap has metal 2 and 3 across it
     set strap_x [expr {$row_end + $strap_gap / 2.0}]
-    ::block::wire metal4 $strap_x 0.25 $strap_x $top
+    ::block::wire metal4 $strap_x 0.25 $strap_x $base
     ::block::stack $strap_x 0.25 metal1 metal4
-    ::block::stack $strap_x $top metal1 metal4
+    ::block::stack $strap_x $base metal1 metal4
 
-    # Tie bit 0's VDD rail up to the kit row
+    # Tie bit 0's VDD rail to a bar above it, and the bar to the kit row's
+    # VDD rail past the end of the kit row's VSS rail
     set bit0_height [dict get $bit0 height]
     foreach strap_left [list $bit0_x [expr {$width - 0.6}]] {
         ::columns::paint_box metal1 $strap_left [expr {$bit0_height - 0.5}] [expr {$strap_left + 0.6}] $height
     }
+    ::columns::paint_box metal1 $bit0_x [expr {$height - 0.5}] $width $height
+    ::columns::paint_box metal1 [expr {$width - 0.6}] $height $width $top
 
     # Close the ring under the row, over the VSS rail
     set return_y 0.25
@@ -202,8 +216,8 @@ proc ring_timebase {cell record} {
     ::block::wire metal4 $right_x $return_y $right_x $track(IN)
 
     # Drive GATE_B from GATE
-    lassign [::block::pin sg13g2_inv_2 A $gate_x $top] ax ay
-    lassign [::block::pin sg13g2_inv_2 Y $gate_x $top] yx yy
+    lassign [::block::pin sg13g2_inv_2 A $gate_x $base] ax ay
+    lassign [::block::pin sg13g2_inv_2 Y $gate_x $base] yx yy
     ::block::stack $ax $track(GATE) metal3 metal4
     ::block::wire metal4 $ax $track(GATE) $ax $ay
     ::block::stack $ax $ay metal1 metal4
@@ -212,20 +226,20 @@ proc ring_timebase {cell record} {
     ::block::stack $yx $yy metal1 metal4
 
     # Buffer the tap R0 into CK
-    lassign [::block::pin sg13g2_inv_1 A $tap_x $top] ax ay
+    lassign [::block::pin sg13g2_inv_1 A $tap_x $base] ax ay
     ::block::stack $ax $track(IN) metal3 metal4
     ::block::wire metal4 $ax $track(IN) $ax $ay
     ::block::stack $ax $ay metal1 metal4
-    lassign [::block::pin sg13g2_inv_1 Y $tap_x $top] yx yy
-    lassign [::block::pin sg13g2_inv_2 A $buffer_x $top] bx by
+    lassign [::block::pin sg13g2_inv_1 Y $tap_x $base] yx yy
+    lassign [::block::pin sg13g2_inv_2 A $buffer_x $base] bx by
     ::block::stack $yx $yy metal1 metal2
     ::block::stack $bx $by metal1 metal2
     ::block::wire metal2 $yx $yy $bx $yy
     ::block::wire metal2 $bx $yy $bx $by
 
     # Take CK along the kit row and down to bit 0
-    lassign [::block::pin sg13g2_inv_2 Y $buffer_x $top] cx cy
-    set ck_run [expr {$top - $run_ck}]
+    lassign [::block::pin sg13g2_inv_2 Y $buffer_x $base] cx cy
+    set ck_run [expr {$base + $run_ck}]
     set ck_x [expr {$bit0_x + 0.35}]
     ::block::stack $cx $cy metal1 metal3
     ::block::wire metal3 $cx $cy $cx $ck_run
@@ -235,32 +249,32 @@ proc ring_timebase {cell record} {
     ::block::stack $ck_x $bit0_track(CK) metal3 metal4
 
     # Chain bits 1 to 4, each clocked by the bit before
-    set reset_run [expr {$top - $run_reset}]
-    set chain_run [expr {$top - $run_chain}]
-    set bit0_run [expr {$top - $run_bit0}]
+    set reset_run [expr {$base + $run_reset}]
+    set chain_run [expr {$base + $run_chain}]
+    set bit0_run [expr {$base + $run_bit0}]
     set bit 1
     foreach fx $flops {
-        lassign [::block::pin sg13g2_dfrbp_1 D $fx $top] dx dy
-        lassign [::block::pin sg13g2_dfrbp_1 QB $fx $top] nx ny
+        lassign [::block::pin sg13g2_dfrbp_1 D $fx $base] dx dy
+        lassign [::block::pin sg13g2_dfrbp_1 QB $fx $base] nx ny
         ::block::stack $dx $dy metal1 metal2
         ::block::stack $nx $ny metal1 metal2
         ::block::wire metal2 $dx $dy $nx $ny
 
-        lassign [::block::pin sg13g2_dfrbp_1 RESET_B $fx $top] rx ry
+        lassign [::block::pin sg13g2_dfrbp_1 RESET_B $fx $base] rx ry
         ::block::stack $rx $ry metal1 metal3 x
 
-        lassign [::block::pin sg13g2_dfrbp_1 CLK $fx $top] kx ky
+        lassign [::block::pin sg13g2_dfrbp_1 CLK $fx $base] kx ky
         set run [expr {$bit == 1 ? $bit0_run : $chain_run}]
         ::columns::square via1 $kx $ky $::columns::via
-        ::columns::paint_box metal2 [expr {$kx - 0.15}] [expr {$run - 0.15}] [expr {$kx + 0.15}] [expr {$ky + 0.105}]
+        ::columns::paint_box metal2 [expr {$kx - 0.15}] [expr {$ky - 0.105}] [expr {$kx + 0.15}] [expr {$run + 0.15}]
         ::block::stack $kx $run metal2 metal3
         if {$bit > 1} {
             ::block::wire metal3 $previous $chain_run $kx $chain_run
         }
-        lassign [::block::pin sg13g2_dfrbp_1 QB_UP $fx $top] previous py
+        lassign [::block::pin sg13g2_dfrbp_1 QB_UP $fx $base] previous py
         ::block::stack $previous $py metal1 metal3
 
-        lassign [::block::pin sg13g2_dfrbp_1 Q $fx $top] qx qy
+        lassign [::block::pin sg13g2_dfrbp_1 Q $fx $base] qx qy
         ::block::stack $qx $qy metal1 metal2
         ::block::tag Q$bit metal2 $qx $qy 1
         incr bit
@@ -268,8 +282,8 @@ proc ring_timebase {cell record} {
 
     # Take RESET_B along the kit row and down to bit 0
     set reset_x [expr {$bit0_x + 0.95}]
-    lassign [::block::pin sg13g2_dfrbp_1 RESET_B [lindex $flops 0] $top] first_x ry
-    lassign [::block::pin sg13g2_dfrbp_1 RESET_B [lindex $flops end] $top] last_x ry
+    lassign [::block::pin sg13g2_dfrbp_1 RESET_B [lindex $flops 0] $base] first_x ry
+    lassign [::block::pin sg13g2_dfrbp_1 RESET_B [lindex $flops end] $base] last_x ry
     ::block::wire metal3 $first_x $reset_run [expr {max($last_x, $reset_x)}] $reset_run
     ::block::stack $reset_x $reset_run metal3 metal4
     ::block::wire metal4 $reset_x $reset_run $reset_x $bit0_track(RESET_B)
@@ -277,7 +291,7 @@ proc ring_timebase {cell record} {
 
     # Clock bit 1 from bit 0's QB
     set qb_x [expr {$width - 0.35}]
-    lassign [::block::pin sg13g2_dfrbp_1 CLK [lindex $flops 0] $top] kx ky
+    lassign [::block::pin sg13g2_dfrbp_1 CLK [lindex $flops 0] $base] kx ky
     ::block::stack $qb_x $bit0_track(QB) metal3 metal4
     ::block::wire metal4 $qb_x $bit0_track(QB) $qb_x $bit0_run
     ::block::stack $qb_x $bit0_run metal3 metal4
@@ -289,11 +303,12 @@ proc ring_timebase {cell record} {
     set vctrl_x [expr {$row_end - 0.3}]
     ::columns::paint_box metal3 [expr {$vctrl_x - 0.3}] [expr {$track(VCTRL) - 0.15}] [expr {$vctrl_x + 0.3}] [expr {$track(VCTRL) + 0.15}]
     ::block::tag VCTRL metal3 $vctrl_x $track(VCTRL) 1
-    lassign [::block::pin sg13g2_inv_2 A $gate_x $top] ax ay
+    lassign [::block::pin sg13g2_inv_2 A $gate_x $base] ax ay
     ::block::tag GATE metal4 $ax [expr {($track(GATE) + $ay) / 2.0}] 1
     ::block::tag RESET_B metal3 $first_x $reset_run 1
     ::block::tag VSS metal1 0.3 0.25 1
-    ::block::tag VDD metal1 0.3 [expr {$height - 0.2}] 1
+    ::block::tag VDDA metal1 0.3 [expr {$height - 0.2}] 1
+    ::block::tag VDD metal1 0.3 $top 1
     for {set k 0} {$k < $stages} {incr k} {
         set node_x [expr {$k + 1 < $stages ? [lindex $edges [expr {$k + 1}]] : $right_x}]
         ::columns::paint_box metal3 [expr {$node_x - 0.3}] [expr {$track(IN) - 0.15}] [expr {$node_x + 0.3}] [expr {$track(IN) + 0.15}]

@@ -57,7 +57,7 @@ proc block_deck {netlist point} {
     lappend lines "vdrive VDDD 0 {vdd}"
     lappend lines "vss VSS 0 0"
     lappend lines {*}[::illtoc::ring::drive_lines VDDD]
-    lappend lines "xdut VDD VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4 ring_timebase"
+    lappend lines "xdut VDD VDD VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4 ring_timebase"
     for {set bit 0} {$bit <= 4} {incr bit} {
         lappend lines "xload$bit LOAD$bit Q$bit VDDD VSS sg13g2_inv_1"
     }

@@ -173,7 +173,7 @@ test schematic-bias-netlist {the bias netlist holds the six devices, wired and s
 test schematic-ports {the block's ports are in netlist order} -body {
     say "writing ring_timebase for N 3"
     lindex [written five_stages] 0
-} -result {VDD VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4}
+} -result {VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4}
 
 test schematic-ring-three {three stages alternate their parking, R0 parks low and the ring closes} -body {
     set record [::illtoc::record::read $block]
@@ -198,14 +198,14 @@ test schematic-stage-nets {every stage shares the control, bias, gate and supply
         lappend shared $nets
     }
     lsort -unique $shared
-} -result {{VCTRL VBP GATE GATE_B VDD VSS}}
+} -result {{VCTRL VBP GATE GATE_B VDDA VSS}}
 
 test schematic-bias-gate {the bias and the gate driver are wired to the ring's nets} -body {
     lassign [written five_stages] ports instances
     list [net $instances xbias VCTRL] [net $instances xbias VBP] [net $instances xbias VDD] \
         [net $instances xbias VSS] [net $instances xgate A] [net $instances xgate Y] \
         [lindex [dict get $instances xgate] 0]
-} -result {VCTRL VBP VDD VSS GATE GATE_B sg13g2_stdcells/sg13g2_inv_2.sym}
+} -result {VCTRL VBP VDDA VSS GATE GATE_B sg13g2_stdcells/sg13g2_inv_2.sym}
 
 test schematic-counter {the tap buffer clocks bit 0 and each bit clocks the next} -body {
     lassign [written five_stages] ports instances
@@ -271,12 +271,12 @@ test schematic-block-netlist {the block netlist defines its cells ahead of the b
     say "reading build/netlist/ring_timebase.spice"
     set text [slurp [file join $root build netlist ring_timebase.spice]]
     list [regexp -all -inline -line {^\.subckt.*$} $text] [regexp -nocase -line {^\.(end|include)\M} $text]
-} -result {{{.subckt ring_stage_low IN OUT VCTRL VBP GATE GATE_B VDD VSS} {.subckt ring_stage_high IN OUT VCTRL VBP GATE GATE_B VDD VSS} {.subckt ring_bias VCTRL VBP VDD VSS} {.subckt tspc_toggle CK RESET_B Q QB VDD VSS} {.subckt ring_timebase VDD VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4}} 0}
+} -result {{{.subckt ring_stage_low IN OUT VCTRL VBP GATE GATE_B VDD VSS} {.subckt ring_stage_high IN OUT VCTRL VBP GATE GATE_B VDD VSS} {.subckt ring_bias VCTRL VBP VDD VSS} {.subckt tspc_toggle CK RESET_B Q QB VDD VSS} {.subckt ring_timebase VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4}} 0}
 
 test schematic-block-instances {the block netlist places the written instances} -body {
     set text [slurp [file join $root build netlist ring_timebase.spice]]
     set top [string range $text [string first ".subckt ring_timebase" $text] end]
     regexp -all -inline -line {^x.*$} $top
-} -result {{xstage0 R2 R0 VCTRL VBP GATE GATE_B VDD VSS ring_stage_low} {xstage1 R0 R1 VCTRL VBP GATE GATE_B VDD VSS ring_stage_high} {xstage2 R1 R2 VCTRL VBP GATE GATE_B VDD VSS ring_stage_low} {xbias VCTRL VBP VDD VSS ring_bias} {xgate GATE_B GATE VDD VSS sg13g2_inv_2} {xtap1 TAP_B R0 VDD VSS sg13g2_inv_1} {xtap2 CK TAP_B VDD VSS sg13g2_inv_2} {xbit0 CK RESET_B Q0 Q0_B VDD VSS tspc_toggle} {xbit1 Q1 Q1_B Q0_B Q1_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit2 Q2 Q2_B Q1_B Q2_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit3 Q3 Q3_B Q2_B Q3_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit4 Q4 Q4_B Q3_B Q4_B RESET_B VDD VSS sg13g2_dfrbp_1}}
+} -result {{xstage0 R2 R0 VCTRL VBP GATE GATE_B VDDA VSS ring_stage_low} {xstage1 R0 R1 VCTRL VBP GATE GATE_B VDDA VSS ring_stage_high} {xstage2 R1 R2 VCTRL VBP GATE GATE_B VDDA VSS ring_stage_low} {xbias VCTRL VBP VDDA VSS ring_bias} {xgate GATE_B GATE VDD VSS sg13g2_inv_2} {xtap1 TAP_B R0 VDD VSS sg13g2_inv_1} {xtap2 CK TAP_B VDD VSS sg13g2_inv_2} {xbit0 CK RESET_B Q0 Q0_B VDD VSS tspc_toggle} {xbit1 Q1 Q1_B Q0_B Q1_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit2 Q2 Q2_B Q1_B Q2_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit3 Q3 Q3_B Q2_B Q3_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit4 Q4 Q4_B Q3_B Q4_B RESET_B VDD VSS sg13g2_dfrbp_1}}
 
 cleanupTests

@@ -1,5 +1,5 @@
 * ring_timebase stand-in: a 1 GHz ring whose tap is named RING, so the block has no net R0; freq.sp must end in an ngspice error and print no figure
-.subckt ring_timebase VDD VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4
+.subckt ring_timebase VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4
 vring RING VSS pulse(0 1.2 0.49n 20p 20p 0.48n 1n)
 rq0 Q0 VSS 1k
 rq1 Q1 VSS 1k

@@ -1,5 +1,5 @@
 * ring_timebase stand-in: R0 stays parked low; freq.sp must report no oscillation with no crossing and print no figure
-.subckt ring_timebase VDD VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4
+.subckt ring_timebase VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4
 vring R0 VSS 0
 rq0 Q0 VSS 1k
 rq1 Q1 VSS 1k

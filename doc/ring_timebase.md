@@ -6,14 +6,15 @@
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| VDD | supply | gate driver, tap buffer and counter, 1.2 V nominal, 1.08 to 1.32 V |
+| VDDA | supply | ring and bias, at the same voltage as VDD |
 | VSS | ground | |
 | VCTRL | analog input | 0.3 to 1.2 V, sets the stage current. Every testbench drives it through 10 kOhm. |
 | GATE | input | high while the ring counts |
 | RESET_B | input | low clears the counter |
 | Q0 to Q4 | output | the code, Q0 is the LSB |
 
-The subcircuit's port order is VDD VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4. The nets R0 to R2 (the ring nodes), VBP, GATE_B and CK (the buffered tap) carry labels in the top cell, so a testbench can probe them on the extracted netlist, for example `v(xdut.r0)`.
+The subcircuit's port order is VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4. VDDA is a pin of its own so that you can read the current of the ring and its bias apart from the rest, and so that the counter's supply current does not flow in the ring's rail. Tie both to one supply if you have no second one. The nets R0 to R2 (the ring nodes), VBP, GATE_B and CK (the buffered tap) carry labels in the top cell, so a testbench can probe them on the extracted netlist, for example `v(xdut.r0)`.
 
 ## Contents
 
@@ -39,7 +40,7 @@ RESET_B clears all five bits. When GATE rises, the parked edge at stage 0 starts
 | bias and block layout | `layout/ring_bias.tcl`, `layout/ring_timebase.tcl` | `build/gds/ring_bias.gds`, `build/gds/ring_timebase.gds` |
 | testbench parameters | the record | `build/sizing/ring_timebase.spice` (`.param vctrl=...`) |
 
-xschem can't repeat a stage N times with alternating parking, so the tool writes the block schematic, and the tests fail if the committed copy differs from a fresh one. `doc/layout.md` describes the floorplan and the routing. The block is 80.05 by 18.04 um, 1445.6 um2 in sign-off, against the specification's 1500 um2 (a stretch row), and LVS matches 196 devices and 103 nets (`signoff run signoff/ring_timebase.toml --only drc,lvs,pex` on commit a48b1b9).
+xschem can't repeat a stage N times with alternating parking, so the tool writes the block schematic, and the tests fail if the committed copy differs from a fresh one. `doc/layout.md` describes the floorplan and the routing. The block is 80.64 by 18.34 um, 1492.7 um2 in sign-off, against the specification's 1500 um2 (a stretch row), and LVS matches 197 devices and 104 nets (`signoff run signoff/ring_timebase.toml --only drc,lvs,pex` before commit of the VDDA split).
 
 ## Extraction
 
