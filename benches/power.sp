@@ -97,11 +97,18 @@ if counted
   let ring_bias_ua = -1e6 * ring_charge / run_span
   let rest_ua = -1e6 * rest_charge / run_span
   let idd_ua = ring_bias_ua + rest_ua
+
+  * take each supply's current at the operating point, with the ring parked,
+  * where VDDA carries the bias branch alone and VDD little but leakage
+  let parked_ring_bias_ua = -1e6 * i(vring)[0]
+  let parked_rest_ua = -1e6 * i(vsupply)[0]
   echo "power: trimmed at VCTRL $&v_trim V, 32 periods from $&t_start s to $&t_stop s"
   print f_ghz
   print ring_bias_ua
   print rest_ua
   print idd_ua
+  print parked_ring_bias_ua
+  print parked_rest_ua
 end
 .endc
 

@@ -2,7 +2,7 @@
 
 Illtoc sizes gated ring-oscillator time bases for time-over-threshold converters on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V), and signs off the blocks it sizes. A sizing record, one Tcl dict, parameterises the xschem schematics, the ngspice benches and the Magic layout generators, so that every view of a block is built from the same sizes.
 
-The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. Its stage and bias were chosen by a topology study at schematic level (`doc/topology_study.md`), which wrote the block's sizing record `sizing/ring_timebase.tcl`. In this release the block is drawn whole, with DRC, LVS and extraction in every CI run, and its first figure is measured on the extracted netlist (`doc/ring_timebase.md`). These cells are drawn and signed off:
+The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. Its stage and bias were chosen by a topology study at schematic level (`doc/topology_study.md`), which wrote the block's sizing record `sizing/ring_timebase.tcl`. In this release the block is drawn whole, with DRC, LVS and extraction in every CI run, and its reach over the VCTRL range at 27 points of corner, supply and temperature and its supply current are measured on the extracted netlist (`doc/ring_timebase.md`, `doc/reach.md`). These cells are drawn and signed off:
 
 | Cell | What it is | Built from |
 |---|---|---|
@@ -47,7 +47,7 @@ The stage generator draws every transistor with the kit's device generator (`sg1
 
 The block's schematic `xschem/ring_timebase.sch` is written by the tool from the block record, because xschem can't repeat a stage N times with alternating parking. Don't edit it by hand. After you change the record or `illtoc/schematic.tcl`, write it afresh with `tclsh bin/illtoc top-schematic sizing/ring_timebase.tcl xschem/ring_timebase.sch`, and the tests fail until you do. The Makefile netlists its own copy in `build/`. Each stage is placed with `xschem/ring_stage_cell.sym`, which netlists as one instance line of the stage cell that its `cell` attribute names, so xschem never descends into `ring_stage.sch` from the block. The symbol must not be named `ring_stage.sym`, because xschem would then add its `cell` attribute to the stage cells' `.subckt` lines. To open the block in xschem, set `XSCHEM_USER_LIBRARY_PATH` to the `xschem/` folder. The bias cell `ring_bias` takes its sizes from the record through `tcleval()`, as the stage does.
 
-`build/netlist/ring_timebase.spice` holds the subcircuits of both stage cells, the bias and bit 0 ahead of the block, and leaves the kit's standard cells to `sg13g2_stdcell.spice`, which your testbench includes. The testbench also includes `build/sizing/ring_timebase.spice`, which sets `vctrl` to the record's Vctrl.
+The block has two supply pins, VDD for the gate driver, the tap buffer and the counter and VDDA for the ring and its bias (port order VDD VDDA VSS VCTRL GATE RESET_B Q0 to Q4). `build/netlist/ring_timebase.spice` holds the subcircuits of both stage cells, the bias and bit 0 ahead of the block, and leaves the kit's standard cells to `sg13g2_stdcell.spice`, which your testbench includes. The testbench also includes `build/sizing/ring_timebase.spice`, which sets `vctrl` to the record's Vctrl.
 
 ## Repository
 
@@ -62,7 +62,7 @@ The block's schematic `xschem/ring_timebase.sch` is written by the tool from the
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, the locked tables and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) |
-| `doc/` | design review, topology study, the block, layout notes, tspc_toggle |
+| `doc/` | design review, topology study, the block, reach and current, CI time, layout notes, tspc_toggle |
 
 ## Topology study
 
