@@ -58,6 +58,8 @@ let v_b = v_high
 let f_b = 0
 let best = -1
 let best_miss = 1e9
+let below_seen = 0
+let above_seen = 0
 let done = 0
 let trimmed = 0
 let f_trim = 0
@@ -190,6 +192,8 @@ while k lt levels
     let f_a = above_target * f_a + (1 - above_target) * f_est
     let v_b = above_target * v + (1 - above_target) * v_b
     let f_b = above_target * f_est + (1 - above_target) * f_b
+    let below_seen = below_seen + (1 - above_target)
+    let above_seen = above_seen + above_target
     let miss = abs(f_est / target - 1)
     let nearer = ran * (miss lt best_miss)
     let best = nearer * k + (1 - nearer) * best
@@ -203,8 +207,12 @@ while k lt levels
   end
 end
 
-* keep the trim
-let trimmed = bracketed * (best ge 2)
+* Keep the trim only when the nearest level lies within the tolerance, or
+* when search levels fell on both sides of 1 GHz. A search that saw one
+* side only has run into an end of the range, and its nearest level is not
+* a trim however close it reads.
+let bracketed_by_search = (below_seen gt 0) * (above_seen gt 0)
+let trimmed = bracketed * (best ge 2) * (((best_miss le tolerance) + bracketed_by_search) gt 0)
 if trimmed
   let f_trim = level_f[best]
   let v_trim = level_v[best]
@@ -214,4 +222,7 @@ if trimmed
 end
 if bracketed * (best lt 2)
   echo "trim: no search level gave whole periods spanning 3 ns"
+end
+if bracketed * (best ge 2) * (trimmed eq 0)
+  echo "trim: every search level fell on one side of 1 GHz and none within 0.2 %, so the search ran into an end of the range"
 end

@@ -19,6 +19,7 @@ set cells {
     tspc.sp {tspc_toggle tspc_standin}
     tspc_hold.sp {tspc_toggle tspc_standin}
     freq.sp {ring_timebase freq_standin}
+    tune.sp {ring_timebase tune_standin}
 }
 
 proc say {text} {
@@ -26,18 +27,29 @@ proc say {text} {
     flush stdout
 }
 
+# Tell whether the kit's ngspice search path holds a file
+proc in_kit {name} {
+    set kit [file join $::env(PDK_ROOT) $::env(PDK)]
+    set found [glob -nocomplain -- [file join $kit libs.tech ngspice models $name] [file join $kit libs.ref * spice $name]]
+    expr {[llength $found] > 0}
+}
+
 # Run a bench deck on a stand-in cell and collect what ngspice printed.
 # The result is a dict with the exit status, the problem lines, the
 # name = value figures, the speed bench's run lines and the lines that
-# begin with the deck's name and a colon.
-proc bench {deck standin} {
+# begin with the name of the deck, or of a file it includes, and a colon.
+# The deck is read from benches/ unless another folder is given.
+proc bench {deck standin {decks {}}} {
+    if {$decks eq ""} {
+        set decks [file join $::root benches]
+    }
     set folder [file join $::root build tests benches [file rootname $deck] $standin]
     file delete -force $folder
     file mkdir $folder
     lassign [dict get $::cells $deck] subcircuit prefix
 
     # Swap the cell netlist for the stand-in
-    set channel [open [file join $::root benches $deck] r]
+    set channel [open [file join $decks $deck] r]
     set lines [split [read $channel] \n]
     close $channel
     set index [lsearch -exact $lines ".include ../build/netlist/$subcircuit.spice"]
@@ -48,11 +60,43 @@ proc bench {deck standin} {
     set lines [lreplace $lines $index $index ".include $cell"]
 
     # Swap the record's bench parameters for the fixed ones of the tests
+    set swapped [list $cell]
     set index [lsearch -exact $lines ".include ../build/sizing/$subcircuit.spice"]
     if {$index >= 0} {
         set params [file rootname $deck]_params.spice
         set lines [lreplace $lines $index $index ".include $params"]
         file copy [file join $::here cases $params] $folder
+        lappend swapped $params
+    }
+
+    # Copy what the deck includes from its own folder (the control script
+    # of tune.sp), and what those files include. A name found neither
+    # there nor in the kit stops the test before ngspice runs.
+    set prefixes [list [file rootname $deck]]
+    set copied {}
+    set queue [list $lines]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue text]
+        foreach line $text {
+            if {![regexp -nocase {^\s*\.inc(?:lude)?\s+(\S+)\s*$} $line -> name]} {
+                continue
+            }
+            if {$name in $swapped || $name in $copied} {
+                continue
+            }
+            set source [file join $decks $name]
+            if {[file isfile $source]} {
+                file mkdir [file dirname [file join $folder $name]]
+                file copy $source [file join $folder $name]
+                lappend copied $name
+                lappend prefixes [file rootname [file tail $name]]
+                set channel [open $source r]
+                lappend queue [split [read $channel] \n]
+                close $channel
+            } elseif {![in_kit $name]} {
+                error "$deck includes $name, found neither beside the deck in $decks nor in the kit"
+            }
+        }
     }
     set channel [open [file join $folder $deck] w]
     puts -nonewline $channel [join $lines \n]
@@ -103,7 +147,7 @@ proc bench {deck standin} {
         if {[regexp {^tspc: run \d+ at (\S+) GHz and \S+ V (divides by two|fails)$} $line -> ghz verdict]} {
             lappend speed $ghz [expr {$verdict eq "fails" ? "fail" : "pass"}]
         }
-        if {[string match "[file rootname $deck]: *" $line]} {
+        if {[regexp {^(\w+): } $line -> name] && $name in $prefixes} {
             lappend notes $line
         }
     }
@@ -168,6 +212,67 @@ proc typed {run} {
         }
     }
     say "typed $result"
+    return $result
+}
+
+# List the tune bench's search levels as VCTRL and frequency pairs, from
+# its trim lines
+proc levels {run} {
+    set result {}
+    foreach line [dict get $run notes] {
+        if {[regexp {^trim: level (\d+) at VCTRL (\S+) V, \d+ rising crossings .* about (\S+) GHz$} $line -> k vctrl ghz] && $k >= 2} {
+            lappend result $vctrl $ghz
+        }
+    }
+    say "levels $result"
+    return $result
+}
+
+# Compare the search levels with expected VCTRL and frequency pairs, to
+# 0.1 mV and 0.2 MHz, and give the levels found when they differ
+proc follows {run expected} {
+    set found [levels $run]
+    if {[llength $found] != [llength $expected]} {
+        return $found
+    }
+    foreach {vctrl ghz} $found {expected_vctrl expected_ghz} $expected {
+        if {abs($vctrl - $expected_vctrl) > 1e-4 || abs($ghz - $expected_ghz) > 2e-4} {
+            return $found
+        }
+    }
+    return "as expected"
+}
+
+# Count the rising crossings that the tune bench found at one level
+proc crossings {run level} {
+    foreach line [dict get $run notes] {
+        if {[regexp {^trim: level (\d+) at VCTRL \S+ V, (\d+) rising crossings} $line -> k edges] && $k == $level} {
+            say "level $level has $edges crossings"
+            return $edges
+        }
+    }
+    error "no trim line for level $level, see [file join [dict get $run folder] ngspice.log]"
+}
+
+# Name what the tune bench's other trim and tune lines tell, in order
+proc told {run} {
+    set result {}
+    foreach line [dict get $run notes] {
+        switch -regexp -matchvar match -- $line {
+            {^trim: level \d+ at VCTRL } {}
+            {^trim: level (\d+) stopped early} {lappend result "level [lindex $match 1] stopped"}
+            {^trim: 1 GHz is not inside} {lappend result unbracketed}
+            {^trim: trimmed at VCTRL \S+ V by search transient (\d+) of (\d+)$} {
+                lappend result "trimmed [lindex $match 1] of [lindex $match 2]"
+            }
+            {^trim: no search level gave} {lappend result "no search level ran"}
+            {^tune: no whole periods spanning 3 ns at VCTRL 1.2 V} {lappend result "no f_high"}
+            {^tune: .* so f_low_ghz is an upper bound$} {lappend result "f_low bound"}
+            {^tune: the search found no level near 1 GHz} {lappend result "no f_trim"}
+            default {lappend result "unread: $line"}
+        }
+    }
+    say "told $result"
     return $result
 }
 
@@ -312,6 +417,117 @@ test freq-no-tap {a block without the net R0 ends in an error with no figure} -b
     set run [bench freq.sp no_tap]
     list {*}[outcome $run f_ghz] {*}[typed $run]
 } -result {failed f_ghz absent untyped}
+
+# Tune bench, the deck's own files
+test tune-control-script-missing {a deck whose control script is not beside it stops before ngspice, naming the script} -setup {
+    set decks [file join $root build tests benches tune lone]
+    file delete -force $decks
+    file mkdir $decks
+    file copy [file join $root benches tune.sp] $decks
+} -body {
+    bench tune.sp known $decks
+} -returnCodes error -match glob -result {tune.sp includes trim.inc, found neither beside the deck in * nor in the kit}
+
+# Tune bench, a known law
+test tune-known {2.5 GHz per volt above 0.3 V reads 2.25 GHz at 1.2 V, the 0.2 GHz bound at 0.3 V, and trims to 1 GHz at 0.7 V} -body {
+    set run [bench tune.sp known]
+    list [near $run f_high_ghz 2.25 0.001] {*}[measured $run {f_low_ghz %.4f}] \
+        [near $run f_trim_ghz 1 0.002] [near $run v_trim 0.7 0.001] \
+        [follows $run {0.6100 0.7750 0.7000 1.0000}] [told $run]
+} -result {{within 0.1 %} f_low_ghz 0.2000 {within 0.2 %} {within 0.1 %} {as expected} {{trimmed 2 of 2} {f_low bound}}}
+
+# Tune bench, just past each end of the range
+test tune-high-below {0.999 GHz at 1.2 V is printed and leaves 1 GHz out of reach, so the search does not run} -body {
+    set run [bench tune.sp high_below]
+    list [near $run f_high_ghz 0.999 0.0005] {*}[outcome $run f_trim_ghz] [levels $run] [told $run]
+} -result {{within 0.05 %} clean f_trim_ghz absent {} {unbracketed {f_low bound} {no f_trim}}}
+
+test tune-high-above {1.003 GHz at 1.2 V puts 1 GHz at 1.1973 V, which the line from 0.3 V finds} -body {
+    set run [bench tune.sp high_above]
+    list [near $run f_high_ghz 1.003 0.0005] [near $run f_trim_ghz 1 0.002] [near $run v_trim 1.197308 0.0005] \
+        [follows $run {0.6100 0.3455 1.1973 1.0000}] [told $run]
+} -result {{within 0.05 %} {within 0.2 %} {within 0.05 %} {as expected} {{trimmed 2 of 2} {f_low bound}}}
+
+test tune-low-above {1.002 GHz at 0.3 V is measured, not bounded, and leaves 1 GHz out of reach, so the search does not run} -body {
+    set run [bench tune.sp low_above]
+    list [near $run f_low_ghz 1.002 0.0005] {*}[outcome $run f_trim_ghz] [levels $run] [told $run]
+} -result {{within 0.05 %} clean f_trim_ghz absent {} {unbracketed {no f_trim}}}
+
+test tune-low-below {0.998 GHz at 0.3 V is measured and puts 1 GHz at 0.3018 V, which the line from 0.3 V finds} -body {
+    set run [bench tune.sp low_below]
+    list [near $run f_low_ghz 0.998 0.0005] [near $run f_trim_ghz 1 0.002] [near $run v_trim 0.301818 0.0005] \
+        [follows $run {0.6100 1.3390 0.3018 1.0000}] [told $run]
+} -result {{within 0.05 %} {within 0.2 %} {within 0.05 %} {as expected} {{trimmed 2 of 2}}}
+
+# Tune bench, 1 GHz just outside what the search windows see
+test tune-settles-slower {a ring that reads above 1 GHz at 1.2 V early but 0.997 GHz in the search windows gets no f_trim_ghz near 1.2 V} -body {
+    set run [bench tune.sp settles_slower]
+    set high [dict get [measured $run {f_high_ghz %.6f}] f_high_ghz]
+    list [expr {$high >= 1}] {*}[outcome $run f_trim_ghz] [lmap {vctrl ghz} [levels $run] {expr {$ghz < 1 ? "below" : "above"}}]
+} -result {1 clean f_trim_ghz absent {below below below below below}}
+
+test tune-settles-faster {a ring that reads below 1 GHz at 0.3 V early but 1.004 GHz in the search windows gets no f_trim_ghz near 0.3 V} -body {
+    set run [bench tune.sp settles_faster]
+    set low [dict get [measured $run {f_low_ghz %.6f}] f_low_ghz]
+    list [expr {$low < 1}] {*}[outcome $run f_trim_ghz] [lmap {vctrl ghz} [levels $run] {expr {$ghz < 1 ? "below" : "above"}}]
+} -result {1 clean f_trim_ghz absent {above above above above above}}
+
+# Tune bench, the nearest level in either order
+test tune-earlier-nearer {with no level within 0.2 %, the first search level at 1.003 GHz is kept over four later ones farther off} -body {
+    set run [bench tune.sp earlier_nearer]
+    list [near $run f_trim_ghz 1.003 0.0005] [near $run v_trim 0.61 0.0005] \
+        [follows $run {0.6100 1.0030 0.6091 1.0058 0.4545 0.5100 0.5330 0.7688 0.6072 1.0115}] [told $run]
+} -result {{within 0.05 %} {within 0.05 %} {as expected} {{trimmed 1 of 5} {f_low bound}}}
+
+test tune-later-nearer {with no level within 0.2 %, the fourth search level at 1.0056 GHz replaces three earlier ones and outlasts the fifth} -body {
+    set run [bench tune.sp later_nearer]
+    list [near $run f_trim_ghz 1.005582 0.0005] [near $run v_trim 0.700633 0.0005] \
+        [follows $run {0.6100 0.7690 0.7031 1.0118 0.6986 0.9904 0.7006 1.0056 0.6997 0.9933}] [told $run]
+} -result {{within 0.05 %} {within 0.05 %} {as expected} {{trimmed 4 of 5} {f_low bound}}}
+
+test tune-low-two-crossings {two crossings at 0.3 V give the bound 3 over 5 ns, 0.6 GHz} -body {
+    set run [bench tune.sp low_two_crossings]
+    list {*}[measured $run {f_low_ghz %.4f f_high_ghz %.4f}] [crossings $run 1] [told $run]
+} -result {f_low_ghz 0.6000 f_high_ghz 0.8500 2 {unbracketed {f_low bound} {no f_trim}}}
+
+test tune-low-four-crossings {four crossings spanning 3.75 ns at 0.3 V give the measured 0.8 GHz, not a bound} -body {
+    set run [bench tune.sp low_four_crossings]
+    list [near $run f_low_ghz 0.8 0.001] [crossings $run 1] [told $run]
+} -result {{within 0.1 %} 4 {unbracketed {no f_trim}}}
+
+# Tune bench, rings that stall
+test tune-parked {a ring that never runs gives no f_high_ghz and no f_trim_ghz, and the search does not run} -body {
+    set run [bench tune.sp parked]
+    list {*}[outcome $run {f_high_ghz f_low_ghz f_trim_ghz}] [levels $run] [told $run]
+} -result {clean f_high_ghz absent f_low_ghz 2.000000e-01 f_trim_ghz absent {} {unbracketed {no f_high} {f_low bound} {no f_trim}}}
+
+test tune-stall-band {a ring stalled at the record's 0.61 V is searched past and trimmed to 1 GHz at 0.7 V} -body {
+    set run [bench tune.sp stall_band]
+    list [near $run f_trim_ghz 1 0.002] [near $run v_trim 0.7 0.001] \
+        [follows $run {0.6100 0.0000 0.9050 1.5125 0.7869 1.2172 0.7427 1.1067 0.7000 1.0000}] [told $run]
+} -result {{within 0.2 %} {within 0.1 %} {as expected} {{trimmed 5 of 5} {f_low bound}}}
+
+# Tune bench, broken inputs
+test tune-missing-netlist {a missing block netlist ends in an error with no figure} -body {
+    set run [bench tune.sp absent]
+    list {*}[outcome $run {f_high_ghz f_low_ghz f_trim_ghz v_trim}] [catch {measured $run {f_high_ghz %.4f}}]
+} -result {failed f_high_ghz absent f_low_ghz absent f_trim_ghz absent v_trim absent 1}
+
+test tune-garbled {a garbled block netlist line ends in an error with no figure} -body {
+    set run [bench tune.sp garbled]
+    list {*}[outcome $run {f_high_ghz f_low_ghz f_trim_ghz v_trim}] [catch {measured $run {f_high_ghz %.4f}}]
+} -result {failed f_high_ghz absent f_low_ghz absent f_trim_ghz absent v_trim absent 1}
+
+# Tune bench, crossings at the search window's ends
+test tune-edge-before-window {a crossing 46 ps before the search window opens is not counted} -body {
+    set run [bench tune.sp edge_before_window]
+    list [crossings $run 2] [follows $run {0.6100 0.6913 0.7484 1.0000}] [near $run f_trim_ghz 1 0.002]
+} -result {3 {as expected} {within 0.2 %}}
+
+test tune-edge-after-window {a crossing 53 ps after the search window closes is not counted} -body {
+    set run [bench tune.sp edge_after_window]
+    list [crossings $run 2] [follows $run {0.6100 0.7192 0.7310 1.0000}] [near $run f_trim_ghz 1 0.002]
+} -result {3 {as expected} {within 0.2 %}}
 
 say "$runs ngspice runs in [expr {([clock milliseconds] - $started) / 1000}] s"
 cleanupTests

@@ -1,0 +1,12 @@
+* ring_timebase stand-in: R0 runs at 1.003 GHz at VCTRL 1.2 V, falling in proportion to VCTRL - 0.3 V; tune.sp must trim to 1 GHz at VCTRL 1.1973 V after search levels at 0.61 and 1.1973 V
+.subckt ring_timebase VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4
+bphase VSS PHASE i = v(GATE) > 0.6 ? 1e-3 * (1.003 * (v(VCTRL) - 0.3) / 0.9) : 0
+cphase PHASE VSS 1p
+rphase PHASE VSS 1e12
+bring R0 VSS v = 0.6 - 0.6 * tanh(8 * cos(2 * pi * v(PHASE)))
+rq0 Q0 VSS 1k
+rq1 Q1 VSS 1k
+rq2 Q2 VSS 1k
+rq3 Q3 VSS 1k
+rq4 Q4 VSS 1k
+.ends ring_timebase
