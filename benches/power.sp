@@ -86,10 +86,19 @@ end
 
 * average each supply over the first 32 whole periods
 if counted
-  let half = v(vdd)[0] / 2
-  let last_edge = periods + 1
-  meas tran t_start when v(xdut.R0)=$&half rise=1 td=$&run_from
-  meas tran t_stop when v(xdut.R0)=$&half rise=$&last_edge td=$&run_from
+  * Take the first and the 33rd of the crossings counted above, by pushing
+  * each earliest crossing out of the way in turn. A measure with td would
+  * skip a crossing in the first time step after run_from that the count
+  * holds, and then pick the wrong pair or none.
+  let times = up * crossing + (1 - up) * 1
+  let t_start = vecmin(times)
+  let t_stop = t_start
+  let rank = 1
+  while rank le periods
+    let times = times + (times le t_stop) * 1
+    let t_stop = vecmin(times)
+    let rank = rank + 1
+  end
   meas tran ring_charge integ i(vring) from=$&t_start to=$&t_stop
   meas tran rest_charge integ i(vsupply) from=$&t_start to=$&t_stop
   let run_span = t_stop - t_start
@@ -103,6 +112,8 @@ if counted
   let parked_ring_bias_ua = -1e6 * i(vring)[0]
   let parked_rest_ua = -1e6 * i(vsupply)[0]
   echo "power: trimmed at VCTRL $&v_trim V, 32 periods from $&t_start s to $&t_stop s"
+  print t_start
+  print t_stop
   print f_ghz
   print ring_bias_ua
   print rest_ua

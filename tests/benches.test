@@ -20,6 +20,7 @@ set cells {
     tspc_hold.sp {tspc_toggle tspc_standin}
     freq.sp {ring_timebase freq_standin}
     tune.sp {ring_timebase tune_standin}
+    power.sp {ring_timebase power_standin}
 }
 
 proc say {text} {
@@ -286,6 +287,43 @@ proc near {run name expected tolerance} {
     return "off by [format %.3f [expr {100 * $error}]] %"
 }
 
+# Compare the power bench's figures with hand values to a relative
+# tolerance, and name each figure that differs
+proc agrees {run expected tolerance} {
+    set result {}
+    foreach {name value} $expected {
+        set verdict [near $run $name $value $tolerance]
+        if {![string match within* $verdict]} {
+            lappend result "$name $verdict"
+        }
+    }
+    if {[llength $result] == 0} {
+        set result "as expected"
+    }
+    say "agrees $result"
+    return $result
+}
+
+# Name what the power bench's trim and power lines tell, in order
+proc reported {run} {
+    set result {}
+    foreach line [dict get $run notes] {
+        switch -regexp -matchvar match -- $line {
+            {^trim: level \d+ at VCTRL } {}
+            {^trim: 1 GHz is not inside} {lappend result unbracketed}
+            {^trim: trimmed at VCTRL } {lappend result trimmed}
+            {^power: trimmed at VCTRL \S+ V, 32 periods from } {lappend result measured}
+            {^power: (\d+) rising crossings of R0 after the settling time, fewer than 33} {
+                lappend result "[lindex $match 1] crossings"
+            }
+            {^power: the trim search found no level near 1 GHz} {lappend result "no trim"}
+            default {lappend result "unread: $line"}
+        }
+    }
+    say "reported $result"
+    return $result
+}
+
 # Speed bench, cells that divide
 test tspc-speed-swing-95 {a divider swinging to 95 % of VDD passes every run up to the top of the search} -body {
     set run [bench tspc.sp swing_95]
@@ -528,6 +566,96 @@ test tune-edge-after-window {a crossing 53 ps after the search window closes is 
     set run [bench tune.sp edge_after_window]
     list [crossings $run 2] [follows $run {0.6100 0.7192 0.7310 1.0000}] [near $run f_trim_ghz 1 0.002]
 } -result {3 {as expected} {within 0.2 %}}
+
+# Figures of the power bench, and the known stand-in's hand values
+set currents {f_ghz ring_bias_ua rest_ua idd_ua parked_ring_bias_ua parked_rest_ua}
+set known {ring_bias_ua 100 rest_ua 120 idd_ua 220 parked_ring_bias_ua 40 parked_rest_ua 60}
+
+# Power bench, known currents
+test power-known {VDDA at 100 uA and VDD at 120 uA with GATE high, and 40 and 60 uA parked, read to 0.1 % at 1 GHz} -body {
+    set run [bench power.sp known]
+    list [near $run f_ghz 1 0.002] [agrees $run $known 0.001] [reported $run]
+} -result {{within 0.2 %} {as expected} {trimmed measured}}
+
+# Power bench, either side of the sign-off limit
+test power-past-limit {300.3 uA in all, 0.1 % over the 300 uA limit, is printed to 0.01 %} -body {
+    set run [bench power.sp past_limit]
+    set idd [dict get [measured $run {idd_ua %.9g}] idd_ua]
+    list [agrees $run {ring_bias_ua 180.3 rest_ua 120 idd_ua 300.3} 0.0001] [expr {$idd > 300 ? "over" : "under"}]
+} -result {{as expected} over}
+
+test power-inside-limit {299.7 uA in all, 0.1 % under the 300 uA limit, is printed to 0.01 %} -body {
+    set run [bench power.sp inside_limit]
+    set idd [dict get [measured $run {idd_ua %.9g}] idd_ua]
+    list [agrees $run {ring_bias_ua 179.7 rest_ua 120 idd_ua 299.7} 0.0001] [expr {$idd > 300 ? "over" : "under"}]
+} -result {{as expected} under}
+
+# Power bench, each supply read on its own
+test power-ring-heavy {VDDA at 250 uA over VDD at 40 uA, and 150 over 30 uA parked, each land on their own figure} -body {
+    set run [bench power.sp ring_heavy]
+    agrees $run {ring_bias_ua 250 rest_ua 40 idd_ua 290 parked_ring_bias_ua 150 parked_rest_ua 30} 0.001
+} -result {as expected}
+
+test power-rest-heavy {VDD at 250 uA over VDDA at 40 uA, and 150 over 30 uA parked, each land on their own figure} -body {
+    set run [bench power.sp rest_heavy]
+    agrees $run {ring_bias_ua 40 rest_ua 250 idd_ua 290 parked_ring_bias_ua 30 parked_rest_ua 150} 0.001
+} -result {as expected}
+
+test power-bench-loads {Q outputs held at mid-rail make the bench's loads draw about 68 uA from VBENCH, none of it in a block figure} -body {
+    set run [bench power.sp bench_loads]
+    agrees $run $known 0.001
+} -result {as expected}
+
+# Power bench, current that is not constant over a period. A window from
+# 12.2 ns, or half a period long or short, would read 0.7 to 1.3 % off.
+test power-edge-pulses {pulses of 120 and 60 fC just after every rising edge of R0 read 140 and 90 uA over 32 whole periods} -body {
+    set run [bench power.sp edge_pulses]
+    list [near $run f_ghz 1 0.002] \
+        [agrees $run {ring_bias_ua 140 rest_ua 90 idd_ua 230 parked_ring_bias_ua 20 parked_rest_ua 30} 0.001]
+} -result {{within 0.2 %} {as expected}}
+
+# Power bench, the first crossing counted
+test power-crossing-before {a crossing 2 ps before the settling time ends is not counted, so the periods run from 13.198 ns} -body {
+    set run [bench power.sp crossing_before]
+    list [near $run t_start 13.198e-9 0.0001] [near $run t_stop 45.198e-9 0.0001] [agrees $run $known 0.001]
+} -result {{within 0.01 %} {within 0.01 %} {as expected}}
+
+test power-crossing-after {a crossing 0.5 ps after the settling time ends is the first counted, so the periods run from 12.2005 ns} -body {
+    set run [bench power.sp crossing_after]
+    list [near $run t_start 12.2005e-9 0.0001] [near $run t_stop 44.2005e-9 0.0001] [agrees $run $known 0.001]
+} -result {{within 0.01 %} {within 0.01 %} {as expected}}
+
+# Power bench, rings that stall or stop
+test power-parked {a ring that never runs is not trimmed, so no current is printed and the log says why} -body {
+    set run [bench power.sp parked]
+    list {*}[outcome $run $currents] [reported $run]
+} -result {clean f_ghz absent ring_bias_ua absent rest_ua absent idd_ua absent parked_ring_bias_ua absent parked_rest_ua absent {unbracketed {no trim}}}
+
+test power-stops-after-32 {a trimmed ring that stops after 32 crossings past the settling time prints no current} -body {
+    set run [bench power.sp stops_after_32]
+    list {*}[outcome $run $currents] [reported $run]
+} -result {clean f_ghz absent ring_bias_ua absent rest_ua absent idd_ua absent parked_ring_bias_ua absent parked_rest_ua absent {trimmed {32 crossings}}}
+
+test power-stops-after-33 {a trimmed ring that stops after its 33rd crossing past the settling time prints every figure} -body {
+    set run [bench power.sp stops_after_33]
+    list [near $run f_ghz 1 0.002] [agrees $run $known 0.001] [reported $run]
+} -result {{within 0.2 %} {as expected} {trimmed measured}}
+
+test power-stops-after-33-first-after {a ring with 33 crossings, the first 0.5 ps after the settling time ends, prints every figure} -body {
+    set run [bench power.sp stops_after_33_first_after]
+    list [near $run f_ghz 1 0.002] [agrees $run $known 0.001] [reported $run]
+} -result {{within 0.2 %} {as expected} {trimmed measured}}
+
+# Power bench, broken inputs
+test power-missing-netlist {a missing block netlist ends in an error with no figure} -body {
+    set run [bench power.sp absent]
+    list {*}[outcome $run $currents] [catch {measured $run {idd_ua %.4f}}]
+} -result {failed f_ghz absent ring_bias_ua absent rest_ua absent idd_ua absent parked_ring_bias_ua absent parked_rest_ua absent 1}
+
+test power-garbled {a garbled block netlist line ends in an error with no figure} -body {
+    set run [bench power.sp garbled]
+    list {*}[outcome $run $currents] [catch {measured $run {idd_ua %.4f}}]
+} -result {failed f_ghz absent ring_bias_ua absent rest_ua absent idd_ua absent parked_ring_bias_ua absent parked_rest_ua absent 1}
 
 say "$runs ngspice runs in [expr {([clock milliseconds] - $started) / 1000}] s"
 cleanupTests
