@@ -1,23 +1,14 @@
-* Reach and trim levels of ring_timebase, for the control scripts of tune.sp and power.sp
-*
-* The deck drives VCTRL_IN from the parameter vlevel, raises GATE at 0.2 ns,
-* and gives the record's Vctrl as the vector record_vctrl (.csparam). What
-* this leaves for the deck: high_ran and f_high at VCTRL 1.2 V, low_ran,
-* low_reached, low_edges and f_low at 0.3 V, and trimmed, f_trim and v_trim
-* from the search. Vectors here must not share a name with a node, since
-* each transient makes a vector of every node voltage (a vector "gate"
-* would be v(gate)).
-*
-* Each level is one transient from its own operating point: the ring parked
-* at the level's VCTRL, GATE raised, then rising crossings of R0 through
-* VDD/2 counted in a 5 ns window. Level 0 is VCTRL 1.2 V and level 1 is
-* 0.3 V, each with its window 8 ns after GATE. The levels after them search
-* for 1 GHz inside the two, with the window 12 ns after GATE. The window
-* opens late because the restart kicks VCTRL and VBP, which settle through
-* the 10 kOhm drive and the decoupling capacitors; 12 ns is where the
-* slowest point run, ss at 1.08 V and -20 C near 1 GHz, has settled to
-* within 0.1 % (doc/reach.md). Whole periods spanning at least 3 ns give a
-* frequency, and the 5 ns window holds that much down to 0.8 GHz.
+* Reach levels and trim search of ring_timebase
+
+* Each level is one transient from its own operating point, with the ring
+* parked at the level's VCTRL (the deck's parameter vlevel) until GATE
+* rises at 0.2 ns. Rising crossings of R0 through VDD/2 are counted in a
+* 5 ns window, 8 ns after GATE at 1.2 V and 0.3 V and 12 ns after it in
+* the search. The restart kicks VCTRL and VBP, which settle slowly through
+* the 10 kOhm drive and the decoupling capacitors, and 12 ns is where the
+* slowest point, ss at 1.08 V and -20 C near 1 GHz, has settled to within
+* 0.1 % (doc/reach.md). Whole periods spanning 3 ns give a frequency, and
+* 5 ns holds that much down to 0.8 GHz.
 let gate_at = 0.2e-9
 let rail_settle = 8e-9
 let search_settle = 12e-9
@@ -34,7 +25,11 @@ let tolerance = 0.002
 let searches = 5
 
 * Keep state across transients: vectors made before the first transient
-* stay in the constant plot, which every later plot reads and writes
+* stay in the constant plot, which every later plot reads and writes. The
+* deck reads high_ran and f_high (1.2 V), low_ran, low_reached, low_edges
+* and f_low (0.3 V), and trimmed, f_trim and v_trim. No vector may share a
+* name with a node, since each transient makes a vector of every node
+* voltage (a vector "gate" would be v(gate)).
 let levels = 2 + searches
 let level_v = vector(levels) * 0
 let level_f = vector(levels) * 0

@@ -26,14 +26,14 @@ First review
      - Reach at ss, 1.08 V, 80 C. At VCTRL 1.2 V a trial ring gave 0.95 of its tt null frequency. The null moves with the source length (near 0.99, 0.57 and 0.51 V for L of 0.13, 0.5 and 1 um).
      - high
      - The search holds f(1.2 V, ss, 1.08 V, 80 C) over f(null, tt) at 1.25 or more, checked in ngspice.
-     - The topology study's chosen stage reaches 1.378 times its null frequency at ss, 1.08 V, VCTRL 1.2 V and 80 C, and 1.469 times at -20 C, on extracted stages (study run of attempt 5). What still covers the row on the block is its tune bench (rows reach_high, reach_trim), and a tool test on the verification step covers the search. Neither exists yet.
-     - open
+     - The topology study's chosen stage reaches 1.378 times its null frequency at ss, 1.08 V, VCTRL 1.2 V and 80 C, and 1.469 times at -20 C, on extracted stages (study run of attempt 5). On the extracted block, the tune bench holds reach_high, reach_low and reach_trim at all 27 points of corner, supply and temperature in every CI run. At ss, 1.08 V, 80 C the ring reaches 1.4052 GHz at VCTRL 1.2 V, 1.37 times its 1.026 GHz at the record's Vctrl at tt, and every point trims to within 0.18 % of 1 GHz (``doc/reach.md``, sign-off run in CI on commit 13737b2). The sizing search's own check of the budget comes with the sizing tool (pending row illtoc:size:record).
+     - closed
    * - 3
      - CI time. The planned bench counts needed about 3200 to 5400 core-seconds in the spec step against 22 minutes on 2 cores.
      - high
      - Two transients per tune point with a VCTRL staircase, tot transitions from one gate's edge times, hold parked at a coarse step, budget in simulated ns.
-     - A timed ``signoff run`` of the block, recorded in ``doc/``. The cells alone take under a minute in this release.
-     - open
+     - A timed ``.ci/run`` on two cores, recorded in ``doc/ci_time.md``: 38.7 minutes on commit 13737b2, of which the tune bench's 27 points take about 27 minutes of the two cores. The same page gives the time left, 21 minutes, and what each bench still to come may cost. The tune bench needs 2356 ns, not the planned 540 ns, because every level settles after its restart (B3).
+     - closed
    * - 4
      - Re-sizing with extracted wiring can't be reproduced in CI, which has no extraction before it sizes, so a fresh record would differ on every landing.
      - high
@@ -62,8 +62,8 @@ First review
      - Current split. The kit's Liberty gives the four flops 48 to 71 uA at their summed clocks, against 30 uA in the first plan.
      - medium
      - Budget of 70 uA for the flops, 120 uA ring, 15 uA bias, 50 uA buffer and TSPC, 45 uA margin.
-     - The block's power bench (row supply_current), not built yet.
-     - open
+     - The block's power bench (row supply_current) in CI. At tt, trimmed to 1 GHz, the block draws 227.8 uA, 106.2 uA on VDDA (ring and bias) and 121.6 uA on VDD (gate driver, tap buffer and counter), against 300 uA (``doc/reach.md``, sign-off run in CI on commit 13737b2). The digital part is over this budget's 120 uA by 1.6 uA, and the row holds with 72 uA to spare.
+     - closed
    * - 9
      - The trim window is as wide as the step error. A 20 ps maximum step moved the frequency by 0.49 %.
      - medium
@@ -114,8 +114,8 @@ The plan's stage-topology section and its current and supply budgets were change
      - Current split without margin. 160 + 100 + 40 uA reached 300 uA exactly, and the 100 uA counter line used flops on their schematics, while the Liberty gives them up to 71 uA.
      - medium
      - Ring and bias 150 uA on their own supply, counter with buffer and gate inverter 110 uA, 40 uA margin.
-     - The study reads ring, bias, tap buffer and counter on their own supplies at 1 GHz: the chosen stage draws 89.4 and 19.3 uA, the buffer and counter 82.8 uA, with the kit flops on their schematics. What covers the row is the block's power bench with the ring's share beside the total, which does not exist yet.
-     - open
+     - The study reads ring, bias, tap buffer and counter on their own supplies at 1 GHz: the chosen stage draws 89.4 and 19.3 uA, the buffer and counter 82.8 uA, with the kit flops on their schematics. The block has a supply pin of its own for the ring and bias (VDDA), and the power bench prints their current beside the total in every CI run: 106.2 uA for ring and bias (18.8 uA of it the bias branch) and 121.6 uA for the rest, 227.8 uA in all (``doc/reach.md``, sign-off run in CI on commit 13737b2). Ring and bias stay 44 uA under their 150 uA line, the counter, buffer and gate inverter run 11.6 uA over their 110 uA, and the total keeps 72 uA of margin.
+     - closed
    * - 14
      - A supply-compensating bias would draw DC current through the VCTRL pin. The benches drive VCTRL through 10 kOhm, so the source-gate voltage would sit about 50 mV below the null the tool found, where the spread is about 8 %.
      - medium
@@ -154,8 +154,8 @@ These cases were raised by reading the plan and the specification, without simul
      - The tune bench is budgeted too short. Seven VCTRL levels in 10 ns leave 1.4 ns each, two edges at 1 GHz, and a three-edge bound at 0.3 V of 1.4 GHz fails reach_low on a good ring. A usable length takes CI past 60 minutes.
      - high
      - Each level gets settling and at least 3 ns of measurement, the five middle levels give way to a short search for 1 GHz, and the source_shrunk fault runs at one failing ss point only. All 27 points stay in sign-off.
-     - The block's tune bench and the timed CI run, not built yet. The rules stand in the reasons of the pending rows for reach_high, reach_low and source_shrunk.
-     - open
+     - The block's tune bench in CI: each level runs from its own operating point, with its 5 ns window 8 ns after GATE at the ends of the range and 12 ns after GATE in the search, where the slowest point has settled to within 0.07 %. A search of at most five transients takes the place of the five middle levels, all 27 points run in every CI run, and the fault source_shrunk runs one ss point (``doc/reach.md``). The timed run is in ``doc/ci_time.md``.
+     - closed
 
 Found by the topology study
 ---------------------------

@@ -76,10 +76,14 @@ The extracted block runs 2.2 % faster than the study's ring at the same VCTRL. T
 | fewer than 3 crossings | `freq: no oscillation` with an upper bound, and no figure |
 | a transient that stops early | a line saying so, and no figure |
 
-At tt the testbench reads 1.026 GHz on the extracted block (`signoff sim signoff/ring_timebase.toml freq --samples 0` on commit e76e376). `study/block.tcl` measured 1.0251 GHz on the same netlist with the driver's own edge code over a later window, so the two computations agree within 0.1 %, which would catch a period counted twice or a wrong span. Over the 40 mismatch samples, sigma(f)/f is 1.34 % against the stretch row's 3 % (`signoff run signoff/ring_timebase.toml` on commit bde38d3).
+At tt the testbench reads 1.026 GHz on the extracted block (`signoff sim signoff/ring_timebase.toml freq --samples 0` on commit e76e376). `study/block.tcl` measured 1.0251 GHz on the same netlist with the driver's own edge code over a later window, so the two computations agree within 0.1 %, which would catch a period counted twice or a wrong span. Over the 40 mismatch samples, sigma(f)/f is 1.27 % against the stretch row's 3 % (the sign-off run in CI on commit 13737b2).
 
 A missing figure fails the row in sign-off, so a stalled ring is never read as a frequency. The testbench uses the KLU solver (`.option klu`), which runs the extracted block about three times faster than the default solver and gave the same 16 edge times to seven digits in a scratch run on the block of commit a48b1b9 (16 ns in 19 s against 57 s). On some mismatch samples the operating point then needs gmin stepping, which ngspice reports as a warning about a singular matrix before it completes. `tests/benches.test` runs the testbench on stand-in blocks for each line of the table, for crossings 50 ps either side of the window, and for a missing or garbled netlist.
 
-## Fault
+## Reach and current
 
-The fault stage_open (`tests/faults/stage_open.patch`) leaves the bottom run of the return wire out of the block generator, so R2 no longer reaches stage 0. `signoff run` rebuilds the views with the patch and requires LVS of ring_timebase to fail.
+The tune and power testbenches hold rows 1 and 5 on the extracted block, at all 27 points of corner, supply and temperature for row 1. `doc/reach.md` describes them and gives the results.
+
+## Faults
+
+The fault stage_open (`tests/faults/stage_open.patch`) leaves the bottom run of the return wire out of the block generator, so R2 no longer reaches stage 0. `signoff run` rebuilds the views with the patch and requires LVS of ring_timebase to fail. The fault source_shrunk shrinks the current sources through the record and must fail reach_high at ss (`doc/reach.md`).
