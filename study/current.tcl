@@ -1167,7 +1167,7 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
     set inv1_hand [expr {[dict get [device_load [list \
         [dict create model sg13_lv_nmos d y g a s vss b vss w 0.74e-6 l 0.13e-6 ad 0 as 0 pd 0 ps 0] \
         [dict create model sg13_lv_pmos d y g a s vdd b vdd w 1.12e-6 l 0.13e-6 ad 0 as 0 pd 0 ps 0]] a $volts 1] gates]}]
-    lappend lines "" [format "As a check of the gate constants, the input of sg13g2_inv_1 (0.74 and 1.12 um by 0.13 um) counts %s fF by hand against the Liberty pin capacitance of %s fF. The Liberty figure holds some of the input's coupling to its falling or rising output twice, which the hand counts once on each node." [femtofarads $inv1_hand] [femtofarads $bench_pin]]
+    lappend lines "" [format "As a check of the gate constants, the hand calculation gives the input of sg13g2_inv_1 (0.74 and 1.12 um by 0.13 um) %s fF, against the Liberty pin capacitance of %s fF. The Liberty figure holds some of the input's coupling to its falling or rising output twice, which the hand counts once on each node." [femtofarads $inv1_hand] [femtofarads $bench_pin]]
 
     # Tabulate the ring
     lappend lines "" "## VDDA: ring and bias" ""

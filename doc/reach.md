@@ -92,7 +92,7 @@ The row holds with 72 uA to spare. The ring and bias stay 44 uA under their line
 
 ## Second look at the current
 
-`study/current.tcl` runs the power testbench once and counts each supply's current by hand. The ring and bias take I_bias + f VDD C_switched, where C_switched is the sum over the ring nodes of their extracted wiring and of the gate, overlap and junction capacitance of the devices on them, from the sizes in the extracted netlist and the constants of the kit's model file. I_bias comes from an operating point of the extracted `ring_bias` alone, since the replica runs in moderate inversion, where no square law is tight enough. The rest takes the kit's Liberty energy per toggle of the tap buffer and the flops at their clock rates, and the node capacitances of bit 0. `study/results/current.md` gives every number that goes into the count, from its run on commit 06072aa.
+`study/current.tcl` runs the power testbench once and sets each supply's current against a hand calculation. The ring and bias take I_bias + f VDD C_switched, where C_switched is the sum over the ring nodes of their extracted wiring and of the gate, overlap and junction capacitance of the devices on them, from the sizes in the extracted netlist and the constants of the kit's model file. I_bias comes from an operating point of the extracted `ring_bias` alone, since the replica runs in moderate inversion, where no square law is tight enough. The rest takes the kit's Liberty energy per toggle of the tap buffer and the flops at their clock rates, and the node capacitances of bit 0. `study/results/current.md` gives every number that goes into the count, from its run on commit 06072aa.
 
 | Comparison | bench (uA) | hand (uA) | bench / hand | band |
 |---|---|---|---|---|
