@@ -21,6 +21,9 @@ set cells {
     freq.sp {ring_timebase freq_standin}
     tune.sp {ring_timebase tune_standin}
     power.sp {ring_timebase power_standin}
+    tempco.sp {ring_timebase tempco_standin}
+    supply.sp {ring_timebase supply_standin}
+    hold.sp {ring_timebase hold_standin}
 }
 
 proc say {text} {
@@ -321,6 +324,29 @@ proc reported {run} {
         }
     }
     say "reported $result"
+    return $result
+}
+
+# Name what the tempco, supply and hold lines tell, in order
+proc logged {run} {
+    set result {}
+    foreach line [dict get $run notes] {
+        switch -regexp -matchvar match -- $line {
+            {^tempco: \S+ C, \d+ rising crossings of R0 } {}
+            {^supply: VDD \S+ V, \d+ rising crossings of R0 } {}
+            {^(?:tempco|supply): fewer than three crossings .* at (.+), so it gives no frequency$} {
+                lappend result "no frequency at [lindex $match 1]"
+            }
+            {^(?:tempco|supply): the transient at (.+) stopped early} {lappend result "stopped at [lindex $match 1]"}
+            {^tempco: a temperature gave no frequency, so no spread_pct} {lappend result "no spread"}
+            {^supply: a supply gave no frequency, so no change_pct} {lappend result "no change"}
+            {^hold: transient to \S+ s, ring parked} {}
+            {^hold: code \d+ after reset and \d+ after the gate$} {}
+            {^hold: the transient stopped early} {lappend result stopped}
+            default {lappend result "unread: $line"}
+        }
+    }
+    say "logged $result"
     return $result
 }
 
@@ -656,6 +682,139 @@ test power-garbled {a garbled block netlist line ends in an error with no figure
     set run [bench power.sp garbled]
     list {*}[outcome $run $currents] [catch {measured $run {idd_ua %.4f}}]
 } -result {failed f_ghz absent ring_bias_ua absent rest_ua absent idd_ua absent parked_ring_bias_ua absent parked_rest_ua absent 1}
+
+# Figures of the tempco bench
+set temperatures {f_m20_ghz f_0_ghz f_20_ghz f_27_ghz f_40_ghz f_60_ghz f_80_ghz}
+set spread [concat {*}[lmap name $temperatures {list $name %.4f}] {spread_pct %.2f}]
+
+# Tempco bench, either side of the sign-off limit
+test tempco-past-limit {a ring 0.0601 % of its 27 C frequency slower per kelvin, fastest at -20 C and slowest at 80 C, spreads 6.01 %, over the 6 % limit} -body {
+    set run [bench tempco.sp past_limit]
+    set value [dict get [measured $run {spread_pct %.9g}] spread_pct]
+    list {*}[measured $run $spread] [expr {$value > 6 ? "over" : "under"}] [logged $run]
+} -result {f_m20_ghz 1.0282 f_0_ghz 1.0162 f_20_ghz 1.0042 f_27_ghz 1.0000 f_40_ghz 0.9922 f_60_ghz 0.9802 f_80_ghz 0.9681 spread_pct 6.01 over {}}
+
+test tempco-inside-limit {a ring 0.0599 % of its 27 C frequency faster per kelvin, slowest at -20 C and fastest at 80 C, spreads 5.99 %, inside the 6 % limit} -body {
+    set run [bench tempco.sp inside_limit]
+    set value [dict get [measured $run {spread_pct %.9g}] spread_pct]
+    list {*}[measured $run $spread] [expr {$value > 6 ? "over" : "under"}] [logged $run]
+} -result {f_m20_ghz 0.9718 f_0_ghz 0.9838 f_20_ghz 0.9958 f_27_ghz 1.0000 f_40_ghz 1.0078 f_60_ghz 1.0198 f_80_ghz 1.0317 spread_pct 5.99 under {}}
+
+# Tempco bench, extremes inside the range. Over the fastest or slowest
+# level, or over 20 or 40 C, the spread would read 8.65, 9.47, 8.91 or
+# 9.09 %, and between the ends only 1 %.
+test tempco-middle-extremes {a ring fastest at 0 C and slowest at 60 C spreads (1.04 - 0.95) / 1 GHz at 27 C, 9 %} -body {
+    set run [bench tempco.sp middle_extremes]
+    list {*}[measured $run $spread] [logged $run]
+} -result {f_m20_ghz 0.9800 f_0_ghz 1.0400 f_20_ghz 1.0100 f_27_ghz 1.0000 f_40_ghz 0.9900 f_60_ghz 0.9500 f_80_ghz 0.9700 spread_pct 9.00 {}}
+
+# Tempco bench, a ring that stalls
+test tempco-stalls-at-60 {a ring parked at 60 C prints the other six frequencies and no spread, and the log says why} -body {
+    set run [bench tempco.sp stalls_at_60]
+    list {*}[measured $run {f_m20_ghz %.4f f_0_ghz %.4f f_20_ghz %.4f f_27_ghz %.4f f_40_ghz %.4f f_80_ghz %.4f}] \
+        {*}[outcome $run {f_60_ghz spread_pct}] [logged $run]
+} -result {f_m20_ghz 1.0000 f_0_ghz 1.0000 f_20_ghz 1.0000 f_27_ghz 1.0000 f_40_ghz 1.0000 f_80_ghz 1.0000 clean f_60_ghz absent spread_pct absent {{no frequency at 60 C} {no spread}}}
+
+# Tempco bench, broken inputs
+test tempco-missing-netlist {a missing block netlist ends in an error with no figure} -body {
+    set run [bench tempco.sp absent]
+    list {*}[outcome $run [concat $temperatures spread_pct]] [catch {measured $run {spread_pct %.2f}}]
+} -result {failed f_m20_ghz absent f_0_ghz absent f_20_ghz absent f_27_ghz absent f_40_ghz absent f_60_ghz absent f_80_ghz absent spread_pct absent 1}
+
+test tempco-garbled {a garbled block netlist line ends in an error with no figure} -body {
+    set run [bench tempco.sp garbled]
+    list {*}[outcome $run [concat $temperatures spread_pct]] [catch {measured $run {spread_pct %.2f}}]
+} -result {failed f_m20_ghz absent f_0_ghz absent f_20_ghz absent f_27_ghz absent f_40_ghz absent f_60_ghz absent f_80_ghz absent spread_pct absent 1}
+
+# Figures of the supply bench
+set supplies {f_090_ghz f_095_ghz f_100_ghz f_105_ghz f_110_ghz}
+set change [concat {*}[lmap name $supplies {list $name %.4f}] {change_pct %.2f end_to_end_pct %.2f}]
+
+# Supply bench, either side of the sign-off limit
+test supply-past-limit {a ring 0.7505 % faster per percent of VDD, slowest at 1.08 V and fastest at 1.32 V, changes 15.01 %, over the 15 % limit} -body {
+    set run [bench supply.sp past_limit]
+    set value [dict get [measured $run {change_pct %.9g}] change_pct]
+    list {*}[measured $run $change] [expr {$value > 15 ? "over" : "under"}] [logged $run]
+} -result {f_090_ghz 0.9249 f_095_ghz 0.9625 f_100_ghz 1.0000 f_105_ghz 1.0375 f_110_ghz 1.0751 change_pct 15.01 end_to_end_pct 15.01 over {}}
+
+test supply-inside-limit {a ring 0.7495 % slower per percent of VDD, fastest at 1.08 V and slowest at 1.32 V, changes 14.99 %, inside the 15 % limit} -body {
+    set run [bench supply.sp inside_limit]
+    set value [dict get [measured $run {change_pct %.9g}] change_pct]
+    list {*}[measured $run $change] [expr {$value > 15 ? "over" : "under"}] [logged $run]
+} -result {f_090_ghz 1.0749 f_095_ghz 1.0375 f_100_ghz 1.0000 f_105_ghz 0.9625 f_110_ghz 0.9251 change_pct 14.99 end_to_end_pct -14.99 under {}}
+
+# Supply bench, extremes inside the range. Over the fastest or slowest
+# level the change would read 11.32 or 12.77 %, over 0.9 or 1.1 times VDD
+# 12.24 or 11.76 %, and between the ends only 4 %.
+test supply-middle-extremes {a ring fastest at 1.14 V and slowest at 1.26 V changes (1.06 - 0.94) / 1 GHz at 1.2 V, 12 %, and 4 % end to end} -body {
+    set run [bench supply.sp middle_extremes]
+    list {*}[measured $run $change] [logged $run]
+} -result {f_090_ghz 0.9800 f_095_ghz 1.0600 f_100_ghz 1.0000 f_105_ghz 0.9400 f_110_ghz 1.0200 change_pct 12.00 end_to_end_pct 4.00 {}}
+
+# Supply bench, a ring that stalls
+test supply-stalls-at-090 {a ring parked at 1.08 V prints the other four frequencies and no change, and the log says why} -body {
+    set run [bench supply.sp stalls_at_090]
+    list {*}[measured $run {f_095_ghz %.4f f_100_ghz %.4f f_105_ghz %.4f f_110_ghz %.4f}] \
+        {*}[outcome $run {f_090_ghz change_pct end_to_end_pct}] [logged $run]
+} -result {f_095_ghz 1.0000 f_100_ghz 1.0000 f_105_ghz 1.0000 f_110_ghz 1.0000 clean f_090_ghz absent change_pct absent end_to_end_pct absent {{no frequency at VDD 1.08 V} {no change}}}
+
+# Supply bench, broken inputs
+test supply-missing-netlist {a missing block netlist ends in an error with no figure} -body {
+    set run [bench supply.sp absent]
+    list {*}[outcome $run [concat $supplies change_pct end_to_end_pct]] [catch {measured $run {change_pct %.2f}}]
+} -result {failed f_090_ghz absent f_095_ghz absent f_100_ghz absent f_105_ghz absent f_110_ghz absent change_pct absent end_to_end_pct absent 1}
+
+test supply-garbled {a garbled block netlist line ends in an error with no figure} -body {
+    set run [bench supply.sp garbled]
+    list {*}[outcome $run [concat $supplies change_pct end_to_end_pct]] [catch {measured $run {change_pct %.2f}}]
+} -result {failed f_090_ghz absent f_095_ghz absent f_100_ghz absent f_105_ghz absent f_110_ghz absent change_pct absent end_to_end_pct absent 1}
+
+# Figures of the hold bench
+set stored {code_changes %.0f code_after_reset %.0f code_after_gate %.0f stored_changes %.0f bit_droop_v %.3f stored_droop_v %.3f}
+
+# Hold bench, either side of the sign-off limit
+test hold-no-change {a code cleared at 1 ns and stepped from 0 to 11 during the gate, its last bit 0.5 ns before the second window opens, holds in both windows, so no change is counted} -body {
+    set run [bench hold.sp no_change]
+    list {*}[measured $run $stored] [logged $run]
+} -result {code_changes 0 code_after_reset 0 code_after_gate 11 stored_changes 0 bit_droop_v 0.000 stored_droop_v 0.000 {}}
+
+test hold-change-first {Q4 rising at 50 us, in the first window, is one change, and the code after the gate reads 27} -body {
+    measured [bench hold.sp change_first] $stored
+} -result {code_changes 1 code_after_reset 0 code_after_gate 27 stored_changes 0 bit_droop_v 1.200 stored_droop_v 0.000}
+
+test hold-change-second {Q4 rising at 150 us, in the second window, is one change, and the code after the gate still reads 11} -body {
+    measured [bench hold.sp change_second] $stored
+} -result {code_changes 1 code_after_reset 0 code_after_gate 11 stored_changes 0 bit_droop_v 1.200 stored_droop_v 0.000}
+
+test hold-glitch {bit 0's S flipping at 150 us and back at 151 us counts twice on Q0 and twice on S} -body {
+    measured [bench hold.sp glitch] $stored
+} -result {code_changes 2 code_after_reset 0 code_after_gate 11 stored_changes 2 bit_droop_v 1.200 stored_droop_v 1.200}
+
+# Hold bench, worst node and window
+test hold-bit-worst {Q1 at 0.3 V in the first window outweighs Q3 0.2 V down in the second, and S 0.15 V up in the second outweighs 0.1 V down in the first} -body {
+    measured [bench hold.sp bit_worst] $stored
+} -result {code_changes 0 code_after_reset 0 code_after_gate 11 stored_changes 0 bit_droop_v 0.300 stored_droop_v 0.150}
+
+test hold-stored-worst {Q3 0.3 V down in the second window outweighs Q1 at 0.2 V in the first, and S 0.35 V down in the first outweighs 0.1 V up in the second} -body {
+    measured [bench hold.sp stored_worst] $stored
+} -result {code_changes 0 code_after_reset 0 code_after_gate 11 stored_changes 0 bit_droop_v 0.300 stored_droop_v 0.350}
+
+# Hold bench, a counter that does not count
+test hold-never-counts {a counter that stays at 0 through the gate reads 0 after it} -body {
+    set run [bench hold.sp never_counts]
+    list {*}[measured $run $stored] [logged $run]
+} -result {code_changes 0 code_after_reset 0 code_after_gate 0 stored_changes 0 bit_droop_v 0.000 stored_droop_v 0.000 {}}
+
+# Hold bench, broken inputs
+test hold-missing-netlist {a missing block netlist ends in an error with no figure} -body {
+    set run [bench hold.sp absent]
+    list {*}[outcome $run {code_changes code_after_gate stored_changes bit_droop_v}] [catch {measured $run {code_changes %.0f}}]
+} -result {failed code_changes absent code_after_gate absent stored_changes absent bit_droop_v absent 1}
+
+test hold-garbled {a garbled block netlist line ends in an error with no figure} -body {
+    set run [bench hold.sp garbled]
+    list {*}[outcome $run {code_changes code_after_gate stored_changes bit_droop_v}] [catch {measured $run {code_changes %.0f}}]
+} -result {failed code_changes absent code_after_gate absent stored_changes absent bit_droop_v absent 1}
 
 say "$runs ngspice runs in [expr {([clock milliseconds] - $started) / 1000}] s"
 cleanupTests

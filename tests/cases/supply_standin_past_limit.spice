@@ -1,0 +1,12 @@
+* ring_timebase stand-in: R0 runs at 1 GHz at VDD 1.2 V and 0.7505 % of that faster per percent of VDD once GATE is high; supply.sp must print 0.92495 GHz at 1.08 V up to 1.07505 GHz at 1.32 V, change_pct 15.01 and end_to_end_pct 15.01
+.subckt ring_timebase VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4
+bphase VSS PHASE i = v(GATE) > 0.6 ? 1e-3 * (1 + 0.7505 * (v(VDD) / 1.2 - 1)) : 0
+cphase PHASE VSS 1p
+rphase PHASE VSS 1e12
+bring R0 VSS v = 0.6 - 0.6 * tanh(8 * cos(2 * pi * v(PHASE)))
+rq0 Q0 VSS 1k
+rq1 Q1 VSS 1k
+rq2 Q2 VSS 1k
+rq3 Q3 VSS 1k
+rq4 Q4 VSS 1k
+.ends ring_timebase
