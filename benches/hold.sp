@@ -26,8 +26,8 @@ vcontrol VCTRL_IN 0 {vctrl}
 rcontrol VCTRL_IN VCTRL 10k
 
 * Hold reset from the operating point to 0.1 ns, park the ring for 100 us,
-* gate it for 5.5 ns and park it again. At 0.7 to 1.4 GHz the gate leaves
-* a code of 3 to 8, so some bits are stored high and some low.
+* gate it for 5.5 ns and park it again. The gate leaves 4 at ss and 7 at
+* ff, so some bits are stored high and some low.
 vreset RESET_IN 0 pwl(0 {vdd} 50p {vdd} 100p 0)
 vgate GATE_IN 0 pwl(0 0 {park} 0 {park+50p} {vdd} {park+gate_width} {vdd} {park+gate_width+50p} 0)
 xreset RESET_B RESET_IN VDD VSS sg13g2_inv_1
@@ -35,10 +35,12 @@ xgate1 GATE_N GATE_IN VDD VSS sg13g2_inv_1
 xgate2 GATE GATE_N VDD VSS sg13g2_inv_2
 
 * ngspice keeps one step limit for a whole transient. This source's corners
-* are breakpoints every 5 ps, none of them doubled, from 0.1 ns before GATE rises until the
-* second window opens, and ngspice lands on every breakpoint, so no step
-* of the gate, the ring's stop and the counter's ripple is longer than the
-* project's 5 ps. Outside them the step limit is 20 ns, with the ring parked.
+* are breakpoints every 5 ps from 0.1 ns before GATE rises until the second
+* window opens, and ngspice lands on every one, so no step of the gate, the
+* ring's stop and the counter's ripple is longer than the project's 5 ps.
+* A zero pulse width would put two breakpoints on one time, which stored a
+* wrong code in a scratch run. Outside them the step limit is 20 ns, with
+* the ring parked.
 vfine FINE 0 pulse(0 1 {park-100p} 5p 5p 5p 15p {(gate_width+settle+100p)/15p})
 rfine FINE 0 1meg
 

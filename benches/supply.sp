@@ -40,14 +40,15 @@ set num_threads=1
 
 * Five supplies 60 mV apart at tt's 1.2 V, 0.9 to 1.1 times the corner's
 * VDD, each one transient from its own operating point. The window is the
-* freq bench's: it opens 3 ns after GATE and is 6 ns long, and its whole
-* periods must span at least 3 ns. The change is taken against the
-* corner's own VDD, level 2.
+* tune search's: it opens 12 ns after GATE, because the restart kicks VCTRL
+* and VBP and a window from 3 ns read 0.22 % low at 1.08 V, and it is 5 ns
+* long, with whole periods spanning at least 3 ns. The change is taken
+* against the corner's own VDD, level 2.
 compose scales values 0.9 0.95 1 1.05 1.1
 let levels = length(scales)
 let reference = 2
-let from = 3.2e-9
-let to = 9.2e-9
+let from = 12.2e-9
+let to = 17.2e-9
 let least = 3
 let least_span = 3e-9
 

@@ -36,14 +36,16 @@ xload4 LOAD4 Q4 VDD VSS sg13g2_inv_1
 set num_threads=1
 
 * Seven temperatures, each one transient from its own operating point at
-* that temperature. The window is the freq bench's: it opens 3 ns after
-* GATE and is 6 ns long, and its whole periods must span at least 3 ns.
-* reset restores the deck's temperature, so each level sets its own after it.
+* that temperature. reset restores the deck's temperature, so each level
+* sets its own after it. The window is the tune search's: it opens 12 ns
+* after GATE, because the restart kicks VCTRL and VBP and a window from 3 ns
+* read 0.67 % low at -20 C, and it is 5 ns long, with whole periods
+* spanning at least 3 ns.
 compose temps values -20 0 20 27 40 60 80
 let levels = length(temps)
 let reference = 3
-let from = 3.2e-9
-let to = 9.2e-9
+let from = 12.2e-9
+let to = 17.2e-9
 let least = 3
 let least_span = 3e-9
 

@@ -734,14 +734,16 @@ set change [concat {*}[lmap name $supplies {list $name %.4f}] {change_pct %.2f e
 test supply-past-limit {a ring 0.7505 % faster per percent of VDD, slowest at 1.08 V and fastest at 1.32 V, changes 15.01 %, over the 15 % limit} -body {
     set run [bench supply.sp past_limit]
     set value [dict get [measured $run {change_pct %.9g}] change_pct]
-    list {*}[measured $run $change] [expr {$value > 15 ? "over" : "under"}] [logged $run]
-} -result {f_090_ghz 0.9249 f_095_ghz 0.9625 f_100_ghz 1.0000 f_105_ghz 1.0375 f_110_ghz 1.0751 change_pct 15.01 end_to_end_pct 15.01 over {}}
+    list [agrees $run {f_090_ghz 0.92495 f_095_ghz 0.962475 f_100_ghz 1 f_105_ghz 1.037525 f_110_ghz 1.07505} 0.0001] \
+        {*}[measured $run {change_pct %.2f end_to_end_pct %.2f}] [expr {$value > 15 ? "over" : "under"}] [logged $run]
+} -result {{as expected} change_pct 15.01 end_to_end_pct 15.01 over {}}
 
 test supply-inside-limit {a ring 0.7495 % slower per percent of VDD, fastest at 1.08 V and slowest at 1.32 V, changes 14.99 %, inside the 15 % limit} -body {
     set run [bench supply.sp inside_limit]
     set value [dict get [measured $run {change_pct %.9g}] change_pct]
-    list {*}[measured $run $change] [expr {$value > 15 ? "over" : "under"}] [logged $run]
-} -result {f_090_ghz 1.0749 f_095_ghz 1.0375 f_100_ghz 1.0000 f_105_ghz 0.9625 f_110_ghz 0.9251 change_pct 14.99 end_to_end_pct -14.99 under {}}
+    list [agrees $run {f_090_ghz 1.07495 f_095_ghz 1.037475 f_100_ghz 1 f_105_ghz 0.962525 f_110_ghz 0.92505} 0.0001] \
+        {*}[measured $run {change_pct %.2f end_to_end_pct %.2f}] [expr {$value > 15 ? "over" : "under"}] [logged $run]
+} -result {{as expected} change_pct 14.99 end_to_end_pct -14.99 under {}}
 
 # Supply bench, extremes inside the range. Over the fastest or slowest
 # level the change would read 11.32 or 12.77 %, over 0.9 or 1.1 times VDD
