@@ -249,7 +249,7 @@ proc ::study::figures::report {run folders results vctrl} {
     set shared [list [dict get $results tempco extracted reference] [dict get $results supply extracted reference]]
     lappend lines "" [format "The tempco and supply runs of the extracted block share tt, 27 C and 1.2 V, and give %.7f and %.7f GHz there, %.1f ppm apart." \
         {*}$shared [expr {1e6 * abs([lindex $shared 1] / [lindex $shared 0] - 1)}]]
-    lappend lines "" "Note that doc/ring_timebase.md, from a scratch run on a48b1b9, finds the schematic block still settling for about 10 ns after GATE, which is past the end of the 9.2 ns window, so the schematic column can hold some of that settling."
+    lappend lines "" "Note that doc/ring_timebase.md, from a scratch run on a48b1b9, finds the schematic block still settling for about 10 ns after GATE, close to the 12 ns after GATE at which the benches open their window, so the schematic column can hold a little of that settling."
     lappend lines "" "Scaling every level by one factor would leave each figure unchanged, so only the movement of that share from level to level separates the extracted block's figures from the schematic block's. These runs do not show which part of the extracted netlist makes it move."
     return [list $lines $failed]
 }
