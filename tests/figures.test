@@ -1,4 +1,4 @@
-# Spread and supply change by hand
+# Spread and supply change from the printed frequencies
 
 package require tcltest
 namespace import ::tcltest::*
