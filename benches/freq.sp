@@ -50,21 +50,7 @@ tran 5p $&to 0 5p
 let reached = time[length(time) - 1] ge to * 0.999
 
 * find the rising crossings of R0 through VDD/2 inside the window
-let level = v(xdut.R0) - v(vdd) / 2
-let points = length(level)
-let last = points - 1
-let beforelast = points - 2
-let below = level[0,$&beforelast]
-let above = level[1,$&last]
-let early = time[0,$&beforelast]
-let late = time[1,$&last]
-let slope = above - below + (above eq below)
-let crossing = early + (late - early) * (0 - below) / slope
-let up = (below lt 0) * (above ge 0) * (crossing ge from) * (crossing le to)
-let edges = floor(mean(up) * length(up) + 0.5)
-let first = vecmin(up * crossing + (1 - up))
-let final = vecmax(up * crossing - (1 - up))
-let span = final - first
+.include window.inc
 
 * Report with separate conditions rather than if and else, because ngspice
 * takes a condition it cannot evaluate as false and would take the else

@@ -69,21 +69,7 @@ while k lt levels
   let level_vdd = v(vdd)[0]
 
   * find the rising crossings of R0 through VDD/2 inside the window
-  let level = v(xdut.R0) - v(vdd) / 2
-  let points = length(level)
-  let last = points - 1
-  let beforelast = points - 2
-  let below = level[0,$&beforelast]
-  let above = level[1,$&last]
-  let early = time[0,$&beforelast]
-  let late = time[1,$&last]
-  let slope = above - below + (above eq below)
-  let crossing = early + (late - early) * (0 - below) / slope
-  let up = (below lt 0) * (above ge 0) * (crossing ge from) * (crossing le to)
-  let edges = floor(mean(up) * length(up) + 0.5)
-  let first = vecmin(up * crossing + (1 - up) * 1)
-  let final = vecmax(up * crossing - (1 - up) * 1)
-  let span = abs((edges ge 2) * (final - first))
+.include window.inc
   let ran = reached * (edges ge least) * (span ge least_span)
   let f_level = ran * 1e-9 * abs(edges - 1) / (span + (1 - ran))
   let level_f[k] = f_level
