@@ -20,8 +20,8 @@ First review
      - Supply row. Trial sizings changed frequency by +25 % to +48 % over VDD 1.08 to 1.32 V at fixed VCTRL, against 15 %. Sources fall into triode near the output crossing, and a long diode PMOS leaves the bias replica 0.19 to 0.22 V of drain voltage at 1.08 V.
      - high
      - Source next to the inverter and switch at the rail (drawn so in ``ring_stage``). PMOS ratio ``ap`` is a key of its own. The replica must stay saturated at 1.08 V and the supply change is a two-sided constraint checked in ngspice. A topology study comes before the search.
-     - The topology study (``doc/topology_study.md``) chose a stage with a supply change of 7.23 % at its null on extracted stages, and the bias replica 90 mV above saturation at 1.08 V (study run of attempt 5). What still covers the row on the block is its supply bench (row supply_change), and a tool test on the replica at 1.08 V covers the search. Neither exists yet.
-     - open
+     - The topology study (``doc/topology_study.md``) chose a stage with a supply change of 7.23 % at its null on extracted stages, and the bias replica 90 mV above saturation at 1.08 V (study run of attempt 5). On the extracted block, the supply testbench holds row supply_change in every CI run: 7.43 % over 1.08 to 1.32 V at the record's Vctrl, tt, 27 C (``doc/temperature_supply_hold.md``, sign-off run in CI on commit e8a6fae). The tool test on the replica at 1.08 V, which covers the sizing search, comes with the sizing tool (pending row illtoc:size:record).
+     - closed
    * - 2
      - Reach at ss, 1.08 V, 80 C. At VCTRL 1.2 V a trial ring gave 0.95 of its tt null frequency. The null moves with the source length (near 0.99, 0.57 and 0.51 V for L of 0.13, 0.5 and 1 um).
      - high
@@ -44,7 +44,7 @@ First review
      - Bit 0 floats while the ring is parked. At ff, 1.32 V, 80 C, leakage moves a plain TSPC's floating node by 0.15 to 0.4 V per us, so the code starts one too high.
      - medium
      - Weak keeper on the stored node of ``tspc_toggle``, forced by RESET_B.
-     - Row tspc_hold: bench ``tspc_hold`` holds Q, QB and the stored node for 100 us after reset and after one toggle, at ss 1.08 V and ff 1.32 V, both at 80 C, on the extracted cell. The block's own hold bench is not built yet.
+     - Row tspc_hold: bench ``tspc_hold`` holds Q, QB and the stored node for 100 us after reset and after one toggle, at ss 1.08 V and ff 1.32 V, both at 80 C, on the extracted cell. On the block, the hold testbench holds row hold_code at the same two points in every CI run: no code change over 100 us after reset and 100 us after a gate, and bit 0's stored node within 1.04 mV of its rail (``doc/temperature_supply_hold.md``, sign-off run in CI on commit e8a6fae).
      - closed
    * - 6
      - Stop mid-edge. GATE falling during the tap's edge can pass a runt CK pulse, and Q0 can settle late or flip, an error of up to 2 LSB.
@@ -120,8 +120,8 @@ The plan's stage-topology section and its current and supply budgets were change
      - A supply-compensating bias would draw DC current through the VCTRL pin. The benches drive VCTRL through 10 kOhm, so the source-gate voltage would sit about 50 mV below the null the tool found, where the spread is about 8 %.
      - medium
      - Such a bias may draw no DC current through VCTRL.
-     - The chosen bias takes only gates on VCTRL, no such bias was built, and every study run drives VCTRL through 10 kOhm. What covers the row on the block is the tempco bench driven through 10 kOhm, which does not exist yet.
-     - open
+     - The chosen bias takes only gates on VCTRL, no such bias was built, and every study run drives VCTRL through 10 kOhm. On the extracted block, the tempco testbench drives VCTRL through 10 kOhm and holds row temp_spread in every CI run: 0.80 % over -20 to 80 C at tt (``doc/temperature_supply_hold.md``, sign-off run in CI on commit e8a6fae).
+     - closed
 
 Second review
 -------------

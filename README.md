@@ -2,7 +2,7 @@
 
 Illtoc sizes gated ring-oscillator time bases for time-over-threshold converters on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V), and signs off the blocks it sizes. A sizing record, one Tcl dict, parameterises the xschem schematics, the ngspice benches and the Magic layout generators, so that every view of a block is built from the same sizes.
 
-The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. Its stage and bias were chosen by a topology study at schematic level (`doc/topology_study.md`), which wrote the block's sizing record `sizing/ring_timebase.tcl`. In this release the block is drawn whole, with DRC, LVS and extraction in every CI run, and its reach over the VCTRL range at 27 points of corner, supply and temperature and its supply current are measured on the extracted netlist (`doc/ring_timebase.md`, `doc/reach.md`). These cells are drawn and signed off:
+The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. Its stage and bias were chosen by a topology study at schematic level (`doc/topology_study.md`), which wrote the block's sizing record `sizing/ring_timebase.tcl`. In this release the block is drawn whole, with DRC, LVS and extraction in every CI run, and its reach over the VCTRL range at 27 points of corner, supply and temperature, its supply current, its frequency over temperature and supply, and the hold of its stored code are measured on the extracted netlist (`doc/ring_timebase.md`, `doc/reach.md`, `doc/temperature_supply_hold.md`). These cells are drawn and signed off:
 
 | Cell | What it is | Built from |
 |---|---|---|

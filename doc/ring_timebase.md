@@ -63,7 +63,7 @@ The study sized the ring on extracted stage cells with an estimate of the return
 The study's load of a node is the IN and OUT wiring of the extracted ring_stage_low (4.80 fF), which its extracted cells hold, plus the estimated return wire on the return node.
 
 
-The extracted block runs 2.2 % faster than the study's ring at the same VCTRL. The return node carries less wiring than the study estimated (its wire is drawn on metal 4 over the VSS rail), while R0 carries about 1.2 fF more, which is the tap wire up to the buffer. The record's Vctrl therefore gives 1.025 GHz, which is within the study's 3 % budget for the frequency at the null. The rows taken after a trim to 1 GHz (reach_trim, jitter, supply_current) do not depend on the frequency at the record's Vctrl. The spread and the supply change are not measured on the block yet. The study left them wide margins (0.73 % against 6 %, 7.23 % against 15 %), but whether the drawn wiring moves them is not shown here. The block schematic runs 12 % faster than the extracted block, because it has no wiring at all. Use the extracted netlist for every figure.
+The extracted block runs 2.2 % faster than the study's ring at the same VCTRL. The return node carries less wiring than the study estimated (its wire is drawn on metal 4 over the VSS rail), while R0 carries about 1.2 fF more, which is the tap wire up to the buffer. The record's Vctrl therefore gives 1.025 GHz, which is within the study's 3 % budget for the frequency at the null. The rows taken after a trim to 1 GHz (reach_trim, jitter, supply_current) do not depend on the frequency at the record's Vctrl. The spread and the supply change of the block are held by their own testbenches (`doc/temperature_supply_hold.md`). The block schematic runs 12 % faster than the extracted block, because it has no wiring at all. Use the extracted netlist for every figure.
 
 ## freq testbench
 
@@ -83,6 +83,10 @@ A missing figure fails the row in sign-off, so a stalled ring is never read as a
 ## Reach and current
 
 The tune and power testbenches hold rows 1 and 5 on the extracted block, at all 27 points of corner, supply and temperature for row 1. `doc/reach.md` describes them and gives the results.
+
+## Temperature, supply and hold
+
+The tempco, supply and hold testbenches hold rows 2 and 3 and the project's row hold_code on the extracted block. `doc/temperature_supply_hold.md` describes them and gives the results.
 
 ## Faults
 

@@ -230,7 +230,7 @@ Largest step that halving moves by less than 0.1 %: 5.00 ps.
 ## What was not tried
 
 - A source-gate bias that falls as VDD rises. The supply row is met with margin without it, and every simple form of it either draws DC current through the VCTRL pin (review finding 14) or needs an amplifier, which is not among this release's blocks.
-- The sf and fs corners and the crossings of the specification's ranges. The block's issue for the temperature, supply and hold rows runs them.
+- The sf and fs corners and the crossings of the specification's ranges. The block's tune and freq testbenches were run there later (`doc/crossings.md`).
 - Mismatch. The stretch row mismatch_spread is measured on the extracted block.
 - N of 7 and 9, a above 1.5, Lsource below 0.4 um or above 0.6 um, and M between 4 and 8.
 - A folded row drawn in layout. Attempt 4 only shortens the return wire estimate.
