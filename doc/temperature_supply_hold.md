@@ -80,7 +80,7 @@ The frequency peaks near 27 C and falls by 0.80 % of f(27 C) toward -20 C and by
 
 f(27 C) is the largest of the seven temperatures, so a spread taken against the largest level reads the same here, and this check can't tell the two apart. The stand-in test tempco-middle-extremes, whose fastest level is at 0 C, would.
 
-The study's figures for the chosen stage, on extracted stages in its own ring deck at its null, are 0.73 % and 7.23 %. The block reads 0.80 % and 7.43 % extracted, and 0.96 % and 8.55 % on its schematic, which runs about 10 % faster. At the record's Vctrl, f(80 C) / f(-20 C) - 1 is +0.15 % on the extracted block, so the drawn block sits close to the study's null. The figures are from `tclsh study/figures.tcl` on commit 8b2e67a, in `build/study/figures/`.
+The study's figures for the chosen stage, on extracted stages in its own ring deck at its null, are 0.73 % and 7.23 %. The block reads 0.80 % and 7.43 % extracted, and 0.96 % and 8.55 % on its schematic, which runs about 10 % faster. At the record's Vctrl, f(80 C) / f(-20 C) - 1 is +0.15 % on the extracted block, so the drawn block sits close to the study's null. The figures are from `tclsh study/figures.tcl` on commit 8ce41e0, in `build/study/figures/`.
 
 ## Tests
 
