@@ -63,18 +63,10 @@ if trimmed
 
   * find the rising crossings of R0 through VDD/2 after the settling time
   let run_from = gate_at + search_settle
-  let level = v(xdut.R0) - v(vdd) / 2
-  let points = length(level)
-  let last = points - 1
-  let beforelast = points - 2
-  let below = level[0,$&beforelast]
-  let above = level[1,$&last]
-  let early = time[0,$&beforelast]
-  let late = time[1,$&last]
-  let slope = above - below + (above eq below)
-  let crossing = early + (late - early) * (0 - below) / slope
-  let up = (below lt 0) * (above ge 0) * (crossing ge run_from)
-  let run_edges = floor(mean(up) * length(up) + 0.5)
+  let from = run_from
+  let to = run_to
+.include window.inc
+  let run_edges = edges
   let counted = run_reached * (run_edges ge periods + 1)
   if counted eq 0
     echo "power: $&run_edges rising crossings of R0 after the settling time, fewer than 33, so no current is given"
