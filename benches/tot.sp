@@ -11,14 +11,17 @@ ring_timebase ToT code against gate width, and the stop phase
 .csparam record_vctrl={vctrl}
 
 * Gates of one transient. Gate i rises at start_i and falls width_i later
-* (both at the source, mid-ramp), and RESET_B is pulsed low from watch after
-* each fall, which leaves gap - watch - 0.5 ns of park before the next gate.
+* (both at the source, mid-ramp), and RESET_B is pulsed low for hold_reset
+* from watch after each fall, which leaves gap - watch - hold_reset of park
+* before the next gate. Bit 0 needs about 0.75 ns of reset at ss, 1.08 V,
+* 80 C and kept a count of 1 after 0.5 ns, so the pulse is 2 ns long.
 .param width1=40n
 .param width2=1n
 .param width3=1n
 .param width4=1n
-.param watch=4.2n
-.param gap=5.5n
+.param watch=6.2n
+.param hold_reset=2n
+.param gap=9n
 .param start1=175p
 .param start2={start1+width1+gap}
 .param start3={start2+width2+gap}
@@ -40,9 +43,9 @@ rcontrol VCTRL_IN VCTRL 10k
 * Hold reset from the operating point to 0.1 ns and between gates. The
 * first gate rises at 0.2 ns, as in every bench of the block.
 vreset RESET_IN 0 pwl(0 {vdd} 50p {vdd} 100p 0
-+ {start1+width1+watch} 0 {start1+width1+watch+50p} {vdd} {start1+width1+watch+500p} {vdd} {start1+width1+watch+550p} 0
-+ {start2+width2+watch} 0 {start2+width2+watch+50p} {vdd} {start2+width2+watch+500p} {vdd} {start2+width2+watch+550p} 0
-+ {start3+width3+watch} 0 {start3+width3+watch+50p} {vdd} {start3+width3+watch+500p} {vdd} {start3+width3+watch+550p} 0)
++ {start1+width1+watch} 0 {start1+width1+watch+50p} {vdd} {start1+width1+watch+hold_reset} {vdd} {start1+width1+watch+hold_reset+50p} 0
++ {start2+width2+watch} 0 {start2+width2+watch+50p} {vdd} {start2+width2+watch+hold_reset} {vdd} {start2+width2+watch+hold_reset+50p} 0
++ {start3+width3+watch} 0 {start3+width3+watch+50p} {vdd} {start3+width3+watch+hold_reset} {vdd} {start3+width3+watch+hold_reset+50p} 0)
 vgate GATE_IN 0 pwl(0 0
 + {start1-25p} 0 {start1+25p} {vdd} {start1+width1-25p} {vdd} {start1+width1+25p} 0
 + {start2-25p} 0 {start2+25p} {vdd} {start2+width2-25p} {vdd} {start2+width2+25p} 0
@@ -65,20 +68,24 @@ set num_threads=1
 
 * Make every vector that must outlive a transient before the first one, so
 * that it stays in the constant plot (see trim.inc)
-let long_to = 31.4e-9
+let long_to = 32.4e-9
 let most_edges = 40
 let edge_ps = vector(most_edges) * 0
 let edge_count = 0
-let settle = 2.5e-9
-let watch_to = 4e-9
+
+* Read each gate's code 4.5 ns after GATE falls and watch it to 6 ns. The
+* block stops up to about one and a half periods after GATE falls, and the
+* carry through the four flops takes up to about 0.8 ns more at ss.
+let settle = 4.5e-9
+let watch_to = 6e-9
 let checks = 4
 let check_rise = vector(checks) * 0
 let check_fall = vector(checks) * 0
 let gate_code = vector(checks) * 0
 let gate_changed = vector(checks) * 0
 let gates_seen = 0
-let coarse = 9
-let bisections = 9
+let coarse = 7
+let bisections = 10
 let sweeps = coarse + 2 * bisections
 let coarse_width = vector(coarse) * 0
 let coarse_code = vector(coarse) * 0
@@ -90,6 +97,11 @@ let low_width = 0
 let high_width = 0
 let bracketed_sweep = 0
 let skew = 0
+let first_width = 0
+let run_to = 0
+let high_k = 0
+let low_k = 0
+let rise_at = 0
 let k_even = 4
 let k_odd = 5
 let index_even = 3
@@ -115,7 +127,9 @@ if trimmed
   tran 5p $&long_to 0 5p
 .include tot_read.inc
   let reached = time[length(time) - 1] ge long_to * 0.999
-  let rise_at = check_rise[0]
+
+  * the long gate never falls, so take its rise from the GATE crossings
+  let rise_at = vecmin(rising * crossing + (1 - rising) * 1)
 
   * list the rising crossings of CK after the GATE pin rises, earliest first
   let level = v(xdut.ck) - half
@@ -145,6 +159,69 @@ if trimmed
     echo "tot: edge $&number at $&shown ps"
     let rank = rank + 1
   end
+
+  * Count each bit's toggles between the edges that clock it, the rising
+  * edges of CK for bit 0 and the falling edges of the bit below for the
+  * rest. A ripple counter's code is never whole while it runs, because a
+  * carry through all five bits takes longer than a period, so the bits are
+  * checked one at a time. Each window must hold exactly one toggle, none may
+  * come before the first edge, and at most one after the last, exactly one
+  * if that edge is more than 2 ns before the end.
+  let bounds = vector(most_edges) * 0
+  let bound_count = edge_count
+  let rank = 0
+  while rank lt edge_count
+    let bounds[rank] = rise_at + 1e-12 * edge_ps[rank]
+    let rank = rank + 1
+  end
+  let bit_index = 0
+  foreach node q0 q1 q2 q3 q4
+    let state = v($node) gt half
+    let flips = abs(state[1,$&last] - state[0,$&beforelast])
+    let windows = 1
+    let wrong = 0
+    if bound_count eq 0
+      let inside = flips * (late gt rise_at)
+      let wrong = (mean(inside) * length(inside)) gt 0
+    end
+    if bound_count gt 0
+      let inside = flips * (late gt rise_at) * (late le bounds[0])
+      let wrong = (mean(inside) * length(inside)) gt 0
+      let window = 0
+      while window lt bound_count - 1
+        let inside = flips * (late gt bounds[window]) * (late le bounds[window + 1])
+        let wrong = wrong + ((mean(inside) * length(inside)) ne 1)
+        let window = window + 1
+        let windows = windows + 1
+      end
+      let inside = flips * (late gt bounds[bound_count - 1])
+      let toggles = mean(inside) * length(inside)
+      let settled = bounds[bound_count - 1] lt long_to - 2e-9
+      let wrong = wrong + (toggles gt 1) + settled * (toggles lt 1)
+      let windows = windows + 1
+    end
+    echo "tot: long gate bit $&bit_index toggles wrongly in $&wrong of $&windows windows"
+
+    * the falling crossings of this bit bound the next bit's windows
+    let level = v($node) - half
+    let below = level[0,$&beforelast]
+    let above = level[1,$&last]
+    let slope = above - below + (above eq below)
+    let crossing = early + (late - early) * (0 - below) / slope
+    let down = (below ge 0) * (above lt 0) * (crossing gt rise_at)
+    let times = down * crossing + (1 - down) * 1
+    let bound_count = 0
+    while bound_count lt most_edges
+      let next_time = vecmin(times)
+      if next_time gt 0.5
+        break
+      end
+      let bounds[bound_count] = next_time
+      let times = times + (times le next_time) * 1
+      let bound_count = bound_count + 1
+    end
+    let bit_index = bit_index + 1
+  end
   let finished = reached * (edge_count gt k_odd + 1)
   if reached eq 0
     echo "tot: the long gate's transient stopped early"
@@ -155,14 +232,16 @@ if trimmed
 end
 
 * Sweep the stop across the transitions to code 4 (odd to even) and to
-* code 5 (even to odd): nine coarse phases a quarter period apart, from
-* half a period before the first to half a period after the second, then
-* nine bisections of each code change, from a quarter period to below
-* 0.5 ps. Each gate is one transient from the operating point, as the long
-* gate is, so its edges fall where the long gate's did.
+* code 5 (even to odd): seven coarse phases half a period apart, from one
+* and a half periods before edge 4 to half a period after edge 5, then ten
+* bisections of each code change, from half a period to below 0.5 ps. The
+* block stops at the first rising edge of CK after GATE falls, so a
+* transition comes about a period before its edge. Each gate is one
+* transient from the operating point, as the long gate is, so its edges
+* fall where the long gate's did.
 if finished
-  let pitch = 1e-12 * (edge_ps[index_odd] - edge_ps[index_even]) / 4
-  let first_width = 1e-12 * edge_ps[index_even] - 2 * pitch
+  let pitch = 1e-12 * (edge_ps[index_odd] - edge_ps[index_even]) / 2
+  let first_width = 1e-12 * edge_ps[index_even] - 3 * pitch
   let gate_index = 0
   while gate_index lt sweeps
     let running = 1
@@ -170,7 +249,6 @@ if finished
     * choose the width at the source
     if gate_index lt coarse
       let width = first_width + gate_index * pitch
-      let target = k_even + (gate_index gt 3)
     end
     if (gate_index eq coarse) + (gate_index eq coarse + bisections)
       let target = k_even + (gate_index gt coarse)
@@ -217,7 +295,7 @@ if finished
       if gate_index lt coarse
         let coarse_width[gate_index] = width
         let coarse_code[gate_index] = code
-        echo "tot: sweep gate $&gate_index coarse near code $&target width $&pin_ps ps code $&code changed $&changed"
+        echo "tot: sweep gate $&gate_index coarse width $&pin_ps ps code $&code changed $&changed"
       end
       if gate_index ge coarse
         let above_target = code ge target
@@ -243,7 +321,7 @@ end
 * last that a gate of at most 30 ns crosses and the first past 2 ns, 0.3 of
 * a period early and late, each gate read and reset in one transient. The
 * two long gates come first, so that the first starts from the operating
-* point and the rest from a park of about 1 ns.
+* point and the rest from a park of about 0.75 ns after a 2 ns reset.
 if finished
   let latency_even = change_even - 1e-12 * edge_ps[index_even]
   let latency_odd = change_odd - 1e-12 * edge_ps[index_odd]

@@ -49,9 +49,9 @@ First review
    * - 6
      - Stop mid-edge. GATE falling during the tap's edge can pass a runt CK pulse, and Q0 can settle late or flip, an error of up to 2 LSB.
      - medium
-     - Keepers make bit 0 regenerative, a stop-phase sweep proves it, and the stop is retimed to the tap if the sweep fails.
-     - Row tot.stop_errors of the block's tot bench, not built yet.
-     - open
+     - Keepers make bit 0 regenerative, a stop-phase sweep proves it, and the stop is retimed to the tap if the sweep fails. The sweep failed at ss, so the stop is retimed: a hold flop samples GATE on the last stage's falling edge and holds EN high until it samples GATE low, so the ring stops after a rising edge of R0 (``doc/ring_timebase.md``).
+     - Rows stop_errors, tot_checks and tot_count of the tot testbench at tt, ss and ff in every CI run (``doc/tot.md``). On the block that GATE stopped directly, one gate of the bisection at ss, 1.08 V, 80 C left bit 0 between the rails until 3 ns after the stop. On the retimed block every corner gives 0 at all three rows (``signoff sim`` runs named in ``doc/tot.md``).
+     - closed
    * - 7
      - The tool stops at VCTRL 0.3 V, because ngspice prints an error when a slow ring gives too few edges for a measure.
      - medium
@@ -142,8 +142,8 @@ These cases were raised by reading the plan and the specification, without simul
      - The plan's stop-phase sweep spans one tap edge (40 phases of 2 ps). If that edge is an even-to-odd count, where the TSPC's stored node passes its keeper's trip point first, a runt can still clock bit 1 on an odd-to-even count and give a code two too high, and stop_errors stays zero.
      - medium
      - The tot bench must sweep the stop across one odd-to-even and one even-to-odd count and bisect each code change to well below 2 ps. The stop is retimed if either gives a wrong code.
-     - The block's tot bench, not built yet. The rule stands in the reason of the pending row for stop_errors.
-     - open
+     - The tot testbench bisects the changes to code 4 (odd to even) and code 5 (even to odd) to 0.49 ps at tt, ss and ff in every CI run, and row stop_errors holds at 0 (``doc/tot.md``). The stop was retimed after the even-to-odd change at ss gave a code that settled late.
+     - closed
    * - 2
      - Nothing checks the trnoise amplitude independently. The jitter bench and the prediction share the conversion from .noise to trnoise, so an error of 2 in it would hide a 12 ps jitter as 6 ps.
      - medium
@@ -248,11 +248,11 @@ Before the block was drawn, its topology as the study chose it (three stages, th
      - An edge in flight when GATE falls still reaches the counter. The NMOS switches open at once, the PMOS switches one inverter delay later, and R0 rises after the gate has closed. The reviewer saw a CK runt of 0.69 V (58 % of VDD) at tt for a 10.40 ns gate. On the extracted block at tt, R0 peaked at 0.43 to 1.14 V after the gate closed. For gates of 10.15 to 10.40 ns CK made a full edge after the stop and the code was 11, for 10.10 ns R0 reached 0.64 V, CK stayed low and the code was 10, and the code read 1.5 ns and 3 ns after the stop agreed at every one of 21 gate widths from 10.00 to 11.00 ns (a scratch sweep in 50 ps steps on the extracted block of commit a48b1b9, outside CI). A runt at the buffer's threshold, and what bit 0 does with it, were not resolved at that step.
      - medium
      - The tot bench's stop-phase sweep bisects the code change to well below 2 ps at both parities. If it finds a wrong code, the stop is retimed, or the tap is gated with GATE through ``sg13g2_nand2_1`` in place of ``sg13g2_inv_1``, which passed no late CK pulse in the reviewer's decks.
-     - Row tot.stop_errors of the block's tot bench, not built yet.
-     - open
+     - The sweep found this at ss, 1.08 V, 80 C: the in-flight edge left R0 at 0.69 V, CK rose to 0.84 V for about 0.4 ns, and bit 0 sat between 0.4 and 0.6 V until 3 ns after the stop. The stop is retimed by a hold flop on the last stage's falling edge (``doc/ring_timebase.md``), and rows stop_errors, tot_checks and tot_count hold at 0 at tt, ss and ff (``doc/tot.md``). The tap was not gated with GATE.
+     - closed
    * - B3
      - The code depends on how long the ring was parked. The nodes between each switch and its source float while parked and drift for more than 1 us, so at restart they kick VBP (up to +84 mV) and VCTRL (down to -37 mV), and the first ten periods run up to 3.5 % slow. At ss, 1.08 V, -20 C the edge times of a 30 ns gate differ by 0.52 LSB between idle times of 35 ns, 1 us and DC (0.11 LSB at tt, 0.30 LSB at ff). Row 6 still held, with a single-gate INL of -0.30 LSB.
      - low
      - None in this release. The reviewer's stack with the sources at the rails and the switches next to the inverter cut the difference to 0.035 LSB, but it runs at 1.30 GHz at the same VCTRL, and it puts the switch next to the inverter, the order that the plan's trial found to follow VDD (41 % against 9 %). The tot bench must start its gates from a long park (the operating point) as well as after short ones.
-     - The block's tot bench, not built yet.
+     - The tot testbench starts its long gate and its sweep from the operating point and three of its four check gates after about 0.75 ns of park, and holds row tot_checks at tt, ss and ff (``doc/tot.md``). The ss, 1.08 V, -20 C point and a park of 1 us are not run, so the shift that B3 saw is not measured.
      - open

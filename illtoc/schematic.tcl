@@ -12,6 +12,7 @@ namespace eval ::illtoc::schematic {
             VDD {0 -80} VSS {0 80}} \
         sg13g2_stdcells/sg13g2_inv_1.sym {A {-40 0} Y {40 0}} \
         sg13g2_stdcells/sg13g2_inv_2.sym {A {-40 0} Y {40 0}} \
+        sg13g2_stdcells/sg13g2_nand2_2.sym {A {-60 -20} B {-60 20} Y {60 0}} \
         sg13g2_stdcells/sg13g2_dfrbp_1.sym {CLK {-90 -20} D {-90 0} RESET_B {-90 20}
             Q {90 -20} Q_N {90 0}}]
 
@@ -43,18 +44,31 @@ proc ::illtoc::schematic::ring_timebase_instances {record} {
         set previous [expr {($index + $stages - 1) % $stages}]
         lappend instances [list xstage$index ring_stage_cell.sym [list [expr {300 * $index}] 0] \
             "cell=[stage_cell $index]" \
-            [list IN R$previous OUT R$index VCTRL VCTRL VBP VBP GATE GATE GATE_B GATE_B VDD VDDA VSS VSS]]
+            [list IN R$previous OUT R$index VCTRL VCTRL VBP VBP GATE EN GATE_B GATE_B VDD VDDA VSS VSS]]
     }
 
     # Place the bias, the gate driver and the tap buffer under the ring
     lappend instances [list xbias ring_bias.sym {0 250} {} \
         {VCTRL VCTRL VBP VBP VDD VDDA VSS VSS}]
     lappend instances [list xgate sg13g2_stdcells/sg13g2_inv_2.sym {300 250} $kit \
-        {A GATE Y GATE_B}]
+        {A EN Y GATE_B}]
     lappend instances [list xtap1 sg13g2_stdcells/sg13g2_inv_1.sym {500 250} $kit \
         {A R0 Y TAP_B}]
     lappend instances [list xtap2 sg13g2_stdcells/sg13g2_inv_2.sym {700 250} $kit \
         {A TAP_B Y CK}]
+
+    # Hold the ring enabled after GATE falls until the last stage's output
+    # falls, just before the next rising edge of R0, so that the ring stops
+    # with R0 high and no rising edge of R0 under way
+    set last R[expr {$stages - 1}]
+    lappend instances [list xclock sg13g2_stdcells/sg13g2_inv_1.sym {500 375} $kit \
+        [list A $last Y ${last}_B]]
+    lappend instances [list xgate_n sg13g2_stdcells/sg13g2_inv_1.sym {100 375} $kit \
+        {A GATE Y GATE_N}]
+    lappend instances [list xstop sg13g2_stdcells/sg13g2_nand2_2.sym {300 375} $kit \
+        {A GATE_N B HOLD_B Y EN}]
+    lappend instances [list xhold sg13g2_stdcells/sg13g2_dfrbp_1.sym {600 375} $kit \
+        [list CLK ${last}_B D GATE RESET_B RESET_B Q HOLD Q_N HOLD_B]]
 
     # Place the counter, bit 0 clocked by the tap and each later bit by the one before
     lappend instances [list xbit0 tspc_toggle.sym {0 500} {} \

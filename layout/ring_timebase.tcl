@@ -8,8 +8,9 @@ namespace eval ::block {
     variable pins [dict create \
         sg13g2_inv_1   {A {0.47 1.685} Y {0.97 2.6}} \
         sg13g2_inv_2   {A {0.445 1.685} Y {1.23 1.685}} \
-        sg13g2_dfrbp_1 {D {0.43 1.2} CLK {6.72 1.68} RESET_B {2.45 1.74} Q {13.35 2.62} QB {11.53 1.2} QB_UP {11.53 2.7}}]
-    variable widths [dict create sg13g2_inv_1 1.44 sg13g2_inv_2 1.92 sg13g2_dfrbp_1 13.92]
+        sg13g2_nand2_2 {A {1.92 2.1} B {0.96 1.67} Y {2.01 1.2}} \
+        sg13g2_dfrbp_1 {D {0.43 1.2} D_UP {0.43 1.75} CLK {6.72 1.68} RESET_B {2.45 1.74} Q {13.35 2.62} QB {11.53 1.2} QB_UP {11.53 2.7}}]
+    variable widths [dict create sg13g2_inv_1 1.44 sg13g2_inv_2 1.92 sg13g2_nand2_2 2.88 sg13g2_dfrbp_1 13.92]
 
     # Half height of the kit cells' rails
     variable rail_half 0.22
@@ -35,6 +36,12 @@ namespace eval ::block {
     variable run_reset 1.74
     variable run_chain 2.7
     variable run_bit0 3.35
+
+    # Heights in the kit cells' frame of the runs between the stop gate and
+    # the hold flop: GATE on metal 4, HOLD_B on metal 3 and R2_B on metal 2
+    variable run_gate 2.6
+    variable run_hold 3.35
+    variable run_clock 2.6
 }
 
 # Place a cell with its origin at (x, y), mirrored top to bottom if flip is set
@@ -56,6 +63,14 @@ proc ::block::wire {layer x1 y1 x2 y2} {
     set half [expr {$wire / 2.0}]
     ::columns::paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Wire on one metal from (x1, y1) up or down to a run at height y, along it
+# and on to (x2, y2)
+proc ::block::bridge {layer x1 y1 y x2 y2} {
+    wire $layer $x1 $y1 $x1 $y
+    wire $layer $x1 $y $x2 $y
+    wire $layer $x2 $y $x2 $y2
 }
 
 # Via stack at (x, y) from one metal up to another
@@ -109,6 +124,9 @@ proc ring_timebase {cell record} {
     variable ::block::run_reset
     variable ::block::run_chain
     variable ::block::run_bit0
+    variable ::block::run_gate
+    variable ::block::run_hold
+    variable ::block::run_clock
     set stages [dict get $record N]
 
     # Draw the cells of the row and bit 0
@@ -150,24 +168,29 @@ proc ring_timebase {cell record} {
     ::block::place ring_bias bias $x 0
     set row_end [expr {$x + [dict get $bias width]}]
 
-    # Place bit 0 beyond the strap gap, on the same VSS rail
-    set bit0_x [expr {$row_end + $strap_gap}]
-    ::block::place tspc_toggle bit0 $bit0_x 0
-    set width [expr {$bit0_x + [dict get $bit0 width]}]
-    foreach net {CK RESET_B Q QB} {
-        set bit0_track($net) [lindex [dict get $bit0 tracks $net] 1]
-    }
-
-    # Place the kit row upright above the ring row
+    # Place the kit row upright above the ring row: the gate driver, GATE's
+    # inverter and the stop gate, the tap buffer over stage 1, R2's inverter,
+    # the hold flop and bits 1 to 4
     set base [expr {$height + $row_lift}]
     set top [expr {$base + $row_height}]
     set gate_x 1.0
+    set gate_n_x [expr {$gate_x + [dict get $widths sg13g2_inv_2]}]
+    set stop_x [expr {$gate_n_x + [dict get $widths sg13g2_inv_1]}]
     set tap_x [expr {[lindex $edges 1] - 0.47}]
     set buffer_x [expr {$tap_x + [dict get $widths sg13g2_inv_1]}]
-    set flop_x [expr {$buffer_x + [dict get $widths sg13g2_inv_2]}]
+    set clock_x [expr {$buffer_x + [dict get $widths sg13g2_inv_2]}]
+    set hold_x [expr {$clock_x + [dict get $widths sg13g2_inv_1]}]
+    set flop_x [expr {$hold_x + [dict get $widths sg13g2_dfrbp_1]}]
+    if {$stop_x + [dict get $widths sg13g2_nand2_2] > $tap_x} {
+        return -code error "the stop gate runs into the tap buffer"
+    }
     ::block::place sg13g2_inv_2 gate_driver $gate_x $base
+    ::block::place sg13g2_inv_1 gate_inverter $gate_n_x $base
+    ::block::place sg13g2_nand2_2 stop_gate $stop_x $base
     ::block::place sg13g2_inv_1 tap_buffer1 $tap_x $base
     ::block::place sg13g2_inv_2 tap_buffer2 $buffer_x $base
+    ::block::place sg13g2_inv_1 clock_inverter $clock_x $base
+    ::block::place sg13g2_dfrbp_1 hold_flop $hold_x $base
     set flops {}
     for {set bit 1} {$bit <= 4} {incr bit} {
         set fx [expr {$flop_x + ($bit - 1) * [dict get $widths sg13g2_dfrbp_1]}]
@@ -175,6 +198,16 @@ proc ring_timebase {cell record} {
         lappend flops $fx
     }
     set row_right [expr {[lindex $flops end] + [dict get $widths sg13g2_dfrbp_1]}]
+
+    # Place bit 0 beyond the strap gap, on the same VSS rail, and far enough
+    # out that the kit row ends before bit 0's VDD strap
+    set bit0_x [expr {max($row_end + $strap_gap, $row_right + 0.6 + 2 * $metal1_space - [dict get $bit0 width])}]
+    set bit0_x [::columns::snap $bit0_x]
+    ::block::place tspc_toggle bit0 $bit0_x 0
+    set width [expr {$bit0_x + [dict get $bit0 width]}]
+    foreach net {CK RESET_B Q QB} {
+        set bit0_track($net) [lindex [dict get $bit0 tracks $net] 1]
+    }
     if {$row_right > $width} {
         set width $row_right
     }
@@ -191,7 +224,7 @@ proc ring_timebase {cell record} {
 
     # Tie the kit row's VSS to the ring's in the strap gap, on metal 4
     # because the flop above the gap has metal 2 and 3 across it
-    set strap_x [expr {$row_end + $strap_gap / 2.0}]
+    set strap_x [::columns::snap [expr {($row_end + $bit0_x) / 2.0}]]
     ::block::wire metal4 $strap_x 0.25 $strap_x $base
     ::block::stack $strap_x 0.25 metal1 metal4
     ::block::stack $strap_x $base metal1 metal4
@@ -215,7 +248,7 @@ proc ring_timebase {cell record} {
     ::block::wire metal4 $left_x $return_y $right_x $return_y
     ::block::wire metal4 $right_x $return_y $right_x $track(IN)
 
-    # Drive GATE_B from GATE
+    # Drive GATE_B from EN
     lassign [::block::pin sg13g2_inv_2 A $gate_x $base] ax ay
     lassign [::block::pin sg13g2_inv_2 Y $gate_x $base] yx yy
     ::block::stack $ax $track(GATE) metal3 metal4
@@ -224,6 +257,50 @@ proc ring_timebase {cell record} {
     ::block::stack $yx $track(GATE_B) metal3 metal4
     ::block::wire metal4 $yx $track(GATE_B) $yx $yy
     ::block::stack $yx $yy metal1 metal4
+
+    # Drive EN, the stages' enable track, from the stop gate
+    lassign [::block::pin sg13g2_nand2_2 Y $stop_x $base] ex ey
+    ::block::stack $ex $track(GATE) metal3 metal4
+    ::block::wire metal4 $ex $track(GATE) $ex $ey
+    ::block::stack $ex $ey metal1 metal4
+
+    # Take GATE from its inverter to the hold flop's D on metal 4, above the
+    # tap buffer's pins
+    set gate_run [expr {$base + $run_gate}]
+    lassign [::block::pin sg13g2_inv_1 A $gate_n_x $base] gx gy
+    lassign [::block::pin sg13g2_dfrbp_1 D_UP $hold_x $base] hx hy
+    ::block::stack $gx $gy metal1 metal4
+    ::block::bridge metal4 $gx $gy $gate_run $hx $hy
+    ::block::stack $hx $hy metal1 metal4
+
+    # Join GATE_N to the stop gate on metal 2
+    lassign [::block::pin sg13g2_inv_1 Y $gate_n_x $base] nx ny
+    lassign [::block::pin sg13g2_nand2_2 A $stop_x $base] sx sy
+    ::block::stack $nx $ny metal1 metal2
+    ::block::stack $sx $sy metal1 metal2
+    ::block::wire metal2 $nx $ny $sx $ny
+    ::block::wire metal2 $sx $ny $sx $sy
+
+    # Take HOLD_B from the hold flop back to the stop gate on metal 3
+    set hold_run [expr {$base + $run_hold}]
+    lassign [::block::pin sg13g2_nand2_2 B $stop_x $base] bx by
+    lassign [::block::pin sg13g2_dfrbp_1 QB_UP $hold_x $base] qx qy
+    ::block::stack $bx $by metal1 metal3 x
+    ::block::bridge metal3 $bx $by $hold_run $qx $qy
+    ::block::stack $qx $qy metal1 metal3
+
+    # Take R2 from the return wire up to its inverter, and R2_B along
+    # metal 2 to the hold flop's clock
+    lassign [::block::pin sg13g2_inv_1 A $clock_x $base] ax ay
+    ::block::wire metal4 $ax $return_y $ax $ay
+    ::block::stack $ax $ay metal1 metal4
+    set clock_run [expr {$base + $run_clock}]
+    lassign [::block::pin sg13g2_inv_1 Y $clock_x $base] yx yy
+    lassign [::block::pin sg13g2_dfrbp_1 CLK $hold_x $base] kx ky
+    ::block::stack $yx $yy metal1 metal2
+    ::block::wire metal2 $yx $clock_run $kx $clock_run
+    ::block::wire metal2 $kx $clock_run $kx $ky
+    ::columns::square via1 $kx $ky $::columns::via
 
     # Buffer the tap R0 into CK
     lassign [::block::pin sg13g2_inv_1 A $tap_x $base] ax ay
@@ -280,9 +357,13 @@ proc ring_timebase {cell record} {
         incr bit
     }
 
+    # Reset the hold flop from the RESET_B run
+    lassign [::block::pin sg13g2_dfrbp_1 RESET_B $hold_x $base] rx ry
+    ::block::stack $rx $ry metal1 metal3 x
+
     # Take RESET_B along the kit row and down to bit 0
     set reset_x [expr {$bit0_x + 0.95}]
-    lassign [::block::pin sg13g2_dfrbp_1 RESET_B [lindex $flops 0] $base] first_x ry
+    lassign [::block::pin sg13g2_dfrbp_1 RESET_B $hold_x $base] first_x ry
     lassign [::block::pin sg13g2_dfrbp_1 RESET_B [lindex $flops end] $base] last_x ry
     ::block::wire metal3 $first_x $reset_run [expr {max($last_x, $reset_x)}] $reset_run
     ::block::stack $reset_x $reset_run metal3 metal4
@@ -304,7 +385,8 @@ proc ring_timebase {cell record} {
     ::columns::paint_box metal3 [expr {$vctrl_x - 0.3}] [expr {$track(VCTRL) - 0.15}] [expr {$vctrl_x + 0.3}] [expr {$track(VCTRL) + 0.15}]
     ::block::tag VCTRL metal3 $vctrl_x $track(VCTRL) 1
     lassign [::block::pin sg13g2_inv_2 A $gate_x $base] ax ay
-    ::block::tag GATE metal4 $ax [expr {($track(GATE) + $ay) / 2.0}] 1
+    ::block::tag EN metal4 $ax [expr {($track(GATE) + $ay) / 2.0}]
+    ::block::tag GATE metal4 [expr {($gx + $hx) / 2.0}] $gate_run 1
     ::block::tag RESET_B metal3 $first_x $reset_run 1
     ::block::tag VSS metal1 0.3 0.25 1
     ::block::tag VDDA metal1 0.3 [expr {$height - 0.2}] 1

@@ -4,6 +4,8 @@ package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+lappend auto_path [file join $root illtoc]
+package require illtoc::tot
 
 # Set the kit
 if {![info exists ::env(PDK_ROOT)]} {
@@ -24,6 +26,7 @@ set cells {
     tempco.sp {ring_timebase tempco_standin}
     supply.sp {ring_timebase supply_standin}
     hold.sp {ring_timebase hold_standin}
+    tot.sp {ring_timebase tot_standin}
 }
 
 proc say {text} {
@@ -817,6 +820,49 @@ test hold-garbled {a garbled block netlist line ends in an error with no figure}
     set run [bench hold.sp garbled]
     list {*}[outcome $run {code_changes code_after_gate stored_changes bit_droop_v}] [catch {measured $run {code_changes %.0f}}]
 } -result {failed code_changes absent code_after_gate absent stored_changes absent bit_droop_v absent 1}
+
+# Figures of the tot bench, from the tot lines of its log, or the
+# message that refuses the log
+proc tot_figures {run} {
+    set log [join [dict get $run notes] \n]
+    if {[catch {::illtoc::tot::figures [::illtoc::tot::read_log $log]} found]} {
+        say "refused: $found"
+        return [list refused $found]
+    }
+    set result {}
+    foreach {name format} {inl_lsb %.4f dnl_lsb %.4f first_edge_periods %.3f stop_errors %d check_misses %d count_misses %d lsb_ps %.1f latency_even_ps %.0f latency_odd_ps %.0f} {
+        lappend result $name [format $format [dict get $found $name]]
+    }
+    say "tot figures $result"
+    return $result
+}
+
+# tot bench on rings whose codes are known
+test tot-known {a ring trimmed to 1 GHz at 0.7 V, whose code steps 0.3 of a period after each rising CK edge, shows no INL, DNL or code errors and both latencies within 2 ps of +300 ps} -body {
+    set run [bench tot.sp known]
+    list [dict get $run exit] [dict get $run problems] {*}[tot_figures $run]
+} -result {0 {} inl_lsb 0.0000 dnl_lsb 0.0000 first_edge_periods 0.248 stop_errors 0 check_misses 0 count_misses 0 lsb_ps 1000.0 latency_even_ps 299 latency_odd_ps 299}
+
+test tot-skips {a counter that steps from 4 to 6 shows as stop errors past the change to code 5, as check misses at codes 29 and 30 and as a wrong toggle of bits 0 and 1 in the long gate, though its CK edges are ideal} -body {
+    set run [bench tot.sp skips]
+    list [dict get $run exit] [dict get $run problems] {*}[tot_figures $run]
+} -result {0 {} inl_lsb 0.0000 dnl_lsb 0.0000 first_edge_periods 0.248 stop_errors 5 check_misses 2 count_misses 2 lsb_ps 1000.0 latency_even_ps 299 latency_odd_ps 299}
+
+test tot-late {a Q4 that flips 5 ns after every fall of GATE marks every sweep and check gate as changed} -body {
+    set run [bench tot.sp late]
+    list [dict get $run exit] [dict get $run problems] {*}[tot_figures $run]
+} -result {0 {} inl_lsb 0.0000 dnl_lsb 0.0000 first_edge_periods 0.248 stop_errors 27 check_misses 4 count_misses 0 lsb_ps 1000.0 latency_even_ps 299 latency_odd_ps 299}
+
+# tot bench, broken inputs
+test tot-garbled {a garbled block netlist line ends in an error, and the log is refused} -body {
+    set run [bench tot.sp garbled]
+    list {*}[outcome $run {}] {*}[tot_figures $run]
+} -result {failed refused {tot: the log has no line 'tot: done', so the bench did not finish}}
+
+test tot-missing-netlist {a missing block netlist ends in an error, and the log is refused} -body {
+    set run [bench tot.sp absent]
+    list {*}[outcome $run {}] {*}[tot_figures $run]
+} -result {failed refused {tot: the log has no line 'tot: done', so the bench did not finish}}
 
 say "$runs ngspice runs in [expr {([clock milliseconds] - $started) / 1000}] s"
 cleanupTests

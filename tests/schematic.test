@@ -187,7 +187,7 @@ test schematic-ring-five {five stages alternate their parking, R0 parks low and 
     ring $instances
 } -result {{ring_stage_low R4 R0} {ring_stage_high R0 R1} {ring_stage_low R1 R2} {ring_stage_high R2 R3} {ring_stage_low R3 R4}}
 
-test schematic-stage-nets {every stage shares the control, bias, gate and supply nets} -body {
+test schematic-stage-nets {every stage shares the control, bias, enable and supply nets} -body {
     lassign [written five_stages] ports instances
     set shared {}
     for {set index 0} {$index < 5} {incr index} {
@@ -198,24 +198,31 @@ test schematic-stage-nets {every stage shares the control, bias, gate and supply
         lappend shared $nets
     }
     lsort -unique $shared
-} -result {{VCTRL VBP GATE GATE_B VDDA VSS}}
+} -result {{VCTRL VBP EN GATE_B VDDA VSS}}
 
-test schematic-bias-gate {the bias and the gate driver are wired to the ring's nets} -body {
+test schematic-bias-gate {the bias and the gate driver are wired to the ring's nets, the driver from EN} -body {
     lassign [written five_stages] ports instances
     list [net $instances xbias VCTRL] [net $instances xbias VBP] [net $instances xbias VDD] \
         [net $instances xbias VSS] [net $instances xgate A] [net $instances xgate Y] \
         [lindex [dict get $instances xgate] 0]
-} -result {VCTRL VBP VDDA VSS GATE GATE_B sg13g2_stdcells/sg13g2_inv_2.sym}
+} -result {VCTRL VBP VDDA VSS EN GATE_B sg13g2_stdcells/sg13g2_inv_2.sym}
+
+test schematic-stop {the hold flop samples GATE on the last stage's falling edge and holds EN high through the stop gate} -body {
+    lassign [written five_stages] ports instances
+    list [net $instances xclock A] [net $instances xclock Y] [net $instances xhold CLK] [net $instances xhold D] \
+        [net $instances xhold RESET_B] [net $instances xhold Q_N] [net $instances xgate_n A] [net $instances xgate_n Y] \
+        [net $instances xstop A] [net $instances xstop B] [net $instances xstop Y] [lindex [dict get $instances xstop] 0]
+} -result {R4 R4_B R4_B GATE RESET_B HOLD_B GATE GATE_N GATE_N HOLD_B EN sg13g2_stdcells/sg13g2_nand2_2.sym}
 
 test schematic-counter {the tap buffer clocks bit 0 and each bit clocks the next} -body {
     lassign [written five_stages] ports instances
     counter $instances
 } -result {{xtap1 R0 TAP_B} {xtap2 TAP_B CK} {xbit0 CK Q0 Q0_B} {xbit1 Q0_B Q1_B Q1 Q1_B RESET_B} {xbit2 Q1_B Q2_B Q2 Q2_B RESET_B} {xbit3 Q2_B Q3_B Q3 Q3_B RESET_B} {xbit4 Q3_B Q4_B Q4 Q4_B RESET_B}}
 
-test schematic-instances {the five-stage block places five stages, the bias, three inverters and five bits} -body {
+test schematic-instances {the five-stage block places five stages, the bias, five inverters, the stop gate, the hold flop and five bits} -body {
     lassign [written five_stages] ports instances
     llength [dict keys $instances]
-} -result 14
+} -result 18
 
 # Committed schematic
 test schematic-committed {xschem/ring_timebase.sch is the one written from the block record} -body {
@@ -277,6 +284,6 @@ test schematic-block-instances {the block netlist places the written instances} 
     set text [slurp [file join $root build netlist ring_timebase.spice]]
     set top [string range $text [string first ".subckt ring_timebase" $text] end]
     regexp -all -inline -line {^x.*$} $top
-} -result {{xstage0 R2 R0 VCTRL VBP GATE GATE_B VDDA VSS ring_stage_low} {xstage1 R0 R1 VCTRL VBP GATE GATE_B VDDA VSS ring_stage_high} {xstage2 R1 R2 VCTRL VBP GATE GATE_B VDDA VSS ring_stage_low} {xbias VCTRL VBP VDDA VSS ring_bias} {xgate GATE_B GATE VDD VSS sg13g2_inv_2} {xtap1 TAP_B R0 VDD VSS sg13g2_inv_1} {xtap2 CK TAP_B VDD VSS sg13g2_inv_2} {xbit0 CK RESET_B Q0 Q0_B VDD VSS tspc_toggle} {xbit1 Q1 Q1_B Q0_B Q1_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit2 Q2 Q2_B Q1_B Q2_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit3 Q3 Q3_B Q2_B Q3_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit4 Q4 Q4_B Q3_B Q4_B RESET_B VDD VSS sg13g2_dfrbp_1}}
+} -result {{xstage0 R2 R0 VCTRL VBP EN GATE_B VDDA VSS ring_stage_low} {xstage1 R0 R1 VCTRL VBP EN GATE_B VDDA VSS ring_stage_high} {xstage2 R1 R2 VCTRL VBP EN GATE_B VDDA VSS ring_stage_low} {xbias VCTRL VBP VDDA VSS ring_bias} {xgate GATE_B EN VDD VSS sg13g2_inv_2} {xtap1 TAP_B R0 VDD VSS sg13g2_inv_1} {xtap2 CK TAP_B VDD VSS sg13g2_inv_2} {xclock R2_B R2 VDD VSS sg13g2_inv_1} {xgate_n GATE_N GATE VDD VSS sg13g2_inv_1} {xstop EN GATE_N HOLD_B VDD VSS sg13g2_nand2_2} {xhold HOLD HOLD_B R2_B GATE RESET_B VDD VSS sg13g2_dfrbp_1} {xbit0 CK RESET_B Q0 Q0_B VDD VSS tspc_toggle} {xbit1 Q1 Q1_B Q0_B Q1_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit2 Q2 Q2_B Q1_B Q2_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit3 Q3 Q3_B Q2_B Q3_B RESET_B VDD VSS sg13g2_dfrbp_1} {xbit4 Q4 Q4_B Q3_B Q4_B RESET_B VDD VSS sg13g2_dfrbp_1}}
 
 cleanupTests

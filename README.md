@@ -2,11 +2,11 @@
 
 Illtoc sizes gated ring-oscillator time bases for time-over-threshold converters on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V), and signs off the blocks it sizes. A sizing record, one Tcl dict, parameterises the xschem schematics, the ngspice benches and the Magic layout generators, so that every view of a block is built from the same sizes.
 
-The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. Its stage and bias were chosen by a topology study at schematic level (`doc/topology_study.md`), which wrote the block's sizing record `sizing/ring_timebase.tcl`. In this release the block is drawn whole, with DRC, LVS and extraction in every CI run, and its reach over the VCTRL range at 27 points of corner, supply and temperature, its supply current, its frequency over temperature and supply, and the hold of its stored code are measured on the extracted netlist (`doc/ring_timebase.md`, `doc/reach.md`, `doc/temperature_supply_hold.md`). These cells are drawn and signed off:
+The first block is `ring_timebase`, a current-starved single-ended ring gated by the ToT pulse and followed by a 5-bit ripple counter. Its stage and bias were chosen by a topology study at schematic level (`doc/topology_study.md`), which wrote the block's sizing record `sizing/ring_timebase.tcl`. In this release the block is drawn whole, with DRC, LVS and extraction in every CI run, and its reach over the VCTRL range at 27 points of corner, supply and temperature, its supply current, its frequency over temperature and supply, and the hold of its stored code are measured on the extracted netlist, as is the code that a gate of known width leaves, with its INL, DNL and the stop-phase sweep (`doc/ring_timebase.md`, `doc/reach.md`, `doc/temperature_supply_hold.md`, `doc/tot.md`). These cells are drawn and signed off:
 
 | Cell | What it is | Built from |
 |---|---|---|
-| `ring_timebase` | the block: three stages, the bias, the gate driver, the tap buffer and the 5-bit counter | `sizing/ring_timebase.tcl` |
+| `ring_timebase` | the block: three stages, the bias, the gate driver with its retimed stop, the tap buffer and the 5-bit counter | `sizing/ring_timebase.tcl` |
 | `ring_bias` | the block's bias branch with its MOS capacitors | `sizing/ring_timebase.tcl` |
 | `ring_stage_low`, `ring_stage_high` | the block's stage at its record's sizes, parked low and parked high | `sizing/ring_timebase.tcl` |
 | `ring_stage_draft_low`, `ring_stage_draft_high` | one ring stage at the draft record, parked low and parked high | `tests/cases/record_draft.tcl` |

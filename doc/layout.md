@@ -85,15 +85,18 @@ The sizes are those that `make views` printed, and the areas those that `signoff
 
 | Row | From left to right |
 |---|---|
-| ring row, on the VSS rail at y = 0 | stages 0 to N-1 (parked low, high, low), the bias, a 1.8 um gap for the VSS strap, bit 0 (`tspc_toggle`) |
-| kit row, upright above the ring row | the gate inverter (`sg13g2_inv_2`), the tap buffer (`sg13g2_inv_1`, `sg13g2_inv_2`), bits 1 to 4 (`sg13g2_dfrbp_1`) |
+| ring row, on the VSS rail at y = 0 | stages 0 to N-1 (parked low, high, low), the bias, a gap for the VSS strap of at least 1.8 um, bit 0 (`tspc_toggle`) |
+| kit row, upright above the ring row | the gate driver (`sg13g2_inv_2`), GATE's inverter (`sg13g2_inv_1`) and the stop gate (`sg13g2_nand2_2`), the tap buffer (`sg13g2_inv_1`, `sg13g2_inv_2`), R2's inverter (`sg13g2_inv_1`), the hold flop and bits 1 to 4 (`sg13g2_dfrbp_1`) |
 
-The ring and the bias run from their own supply, VDDA, and everything else from VDD, so that a testbench can read the ring's current apart from the counter's. NWells on different nets must lie 1.8 um apart (NW.b1), which sets the strap gap between the bias and bit 0. The kit row stands upright, so its VSS rail faces the ring's VDDA rail and its NWell lies 2.14 um above the ring's. It is lifted 0.7 um off the ring row, because the ties of the kit inverters must keep 0.24 um from the ring's NWell (NW.f). The stage tracks (metal 3) meet by abutment. The block's own wiring runs vertically on metal 4 and along the kit row on metal 3 and metal 2:
+The ring and the bias run from their own supply, VDDA, and everything else from VDD, so that a testbench can read the ring's current apart from the counter's. NWells on different nets must lie 1.8 um apart (NW.b1), which sets the least strap gap between the bias and bit 0. The kit row is longer than the ring row, so bit 0 is placed far enough out that the kit row ends 0.36 um before the VDD strap at bit 0's right edge, and the gap is wider. The kit row stands upright, so its VSS rail faces the ring's VDDA rail and its NWell lies 2.14 um above the ring's. It is lifted 0.7 um off the ring row, because the ties of the kit inverters must keep 0.24 um from the ring's NWell (NW.f). The stage tracks (metal 3) meet by abutment. The block's own wiring runs vertically on metal 4 and along the kit row on metal 3 and metal 2:
 
 | Net | Route |
 |---|---|
 | R(N-1) to R0 (return wire) | metal 4 from the last stage's OUT track down to the VSS rail, along the row over the rail, and up to the first stage's IN track |
-| GATE, GATE_B | metal 4 from the stage tracks up to the gate inverter |
+| EN, GATE_B | metal 4 from the stage tracks (the track named GATE in the stage cells carries EN) up to the gate driver and the stop gate |
+| GATE | metal 4 along the kit row, over the tap buffer's pins, from GATE's inverter to the hold flop's D |
+| HOLD_B | metal 3 along the top of the kit row from the hold flop's Q_N to the stop gate |
+| R2, R2_B | metal 4 from the return wire up to R2's inverter, and metal 2 from it to the hold flop's CLK |
 | R0 to CK | metal 4 from the R0 track up to the tap buffer, then metal 3 along the kit row and metal 4 down to bit 0's CK track |
 | RESET_B | metal 3 along the kit row over the flops, metal 4 down to bit 0 |
 | Q0_B to Q4_B | metal 3 along the kit row from each bit's Q_N to the next bit's CLK; D is tied to Q_N on metal 2 inside each flop |
@@ -101,7 +104,7 @@ The ring and the bias run from their own supply, VDDA, and everything else from 
 | VDDA | the ring row's VDD rail, from stage 0 to the end of the bias |
 | VDD | the kit row's VDD rail along the top, metal 1 straps from bit 0's VDD rail up to a bar above bit 0, and metal 1 from the bar up to the top rail past the end of the kit row |
 
-Every port is labelled in the top cell: VDD, VDDA and VSS on metal 1, VCTRL, RESET_B and Q0 on metal 3, GATE on metal 4, Q1 to Q4 on metal 2 over each flop's Q. The ring nodes R0 to R(N-1), VBP and CK carry labels in the top cell too, so benches can probe them after extraction (`v(xdut.r0)`). The block is 80.64 by 18.34 um, and sign-off gives it 1492.7 um2, with 197 devices and 104 nets in LVS (`signoff run signoff/ring_timebase.toml --only drc,lvs,pex` on the working tree of the VDDA split, before commit). The split costs 47 um2 of the specification's 1500 um2 stretch row, which leaves 7.3 um2.
+Every port is labelled in the top cell: VDD, VDDA and VSS on metal 1, VCTRL, RESET_B and Q0 on metal 3, GATE on metal 4, Q1 to Q4 on metal 2 over each flop's Q. The ring nodes R0 to R(N-1), VBP, CK and EN carry labels in the top cell too, so benches can probe them after extraction (`v(xdut.r0)`). With the retimed stop the block is 87.56 by 18.34 um, against 80.64 um before, and misses the specification's 1500 um2 stretch row (the figure of each sign-off run is in its table). The hold flop is the cell that does not fit: the kit row had about 9 um free beside the gate driver and 8.6 um at its end, and the flop is 13.92 um wide.
 
 `layout/tspc_toggle.tcl` draws the counter's bit 0 in seven columns with fixed sizes, every device one finger. It is 24.03 um by 7.85 um, and sign-off gives it 195.89 um2 in the same run (see `doc/tspc_toggle.md`).
 

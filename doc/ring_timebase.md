@@ -22,12 +22,14 @@ The subcircuit's port order is VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4. V
 |---|---|---|
 | ring | `ring_stage_low`, `ring_stage_high`, `ring_stage_low` | stage k drives Rk from R(k-1); R0 parks low and feeds the counter |
 | bias | `ring_bias` | replica of the NMOS source (scaled by M) into the diode PMOS that sets VBP, each over a replica of its switch; 4 by 4 um MOS capacitors on VBP (to VDD) and VCTRL (to VSS) |
-| gate driver | `sg13g2_inv_2` | GATE_B from GATE |
+| stop gate | `sg13g2_inv_1`, `sg13g2_nand2_2` | EN = GATE or HOLD, the enable of the stages' NMOS switches and parking devices |
+| hold flop | `sg13g2_inv_1`, `sg13g2_dfrbp_1` | samples GATE when R2 falls, just before each rising edge of R0, and holds EN high until it samples GATE low |
+| gate driver | `sg13g2_inv_2` | GATE_B from EN |
 | tap buffer | `sg13g2_inv_1`, `sg13g2_inv_2` | R0 to CK |
 | bit 0 | `tspc_toggle` | clocked on rising edges of CK, see `doc/tspc_toggle.md` |
 | bits 1 to 4 | `sg13g2_dfrbp_1` | each clocked by the previous bit's complement output, D tied to its own Q_N |
 
-RESET_B clears all five bits. When GATE rises, the parked edge at stage 0 starts the ring, and the first rising edge of R0 reaches the counter about 0.6 ns later. When GATE falls, the NMOS switches open at once and the PMOS switches one inverter delay later, so an edge that is in flight at the stop can still reach CK and be counted. The code then stands for a gate a little longer, and the stop-phase sweep of the tot testbench must show that it is always one of the two neighbouring codes (design review B2).
+RESET_B clears all five bits and the hold flop. When GATE rises, EN rises through the stop gate at once, the parked edge at stage 0 starts the ring, and the first rising edge of R0 reaches the counter about 0.6 to 0.8 ns later. The stop is retimed. The hold flop samples GATE on each falling edge of R2, about one stage delay before R0 rises, and while it holds a one, EN stays high. When GATE falls, the ring therefore runs on until the first falling edge of R2 after it, and EN falls about 0.2 to 0.4 ns after the rising edge of CK that follows (0.23 ns on the schematic and about 0.3 ns on the extracted block at ss, 1.08 V, 80 C), while R0 is high or falling. A stop that cuts a rising edge of R0 short would leave R0 part way up, and the tap buffer would then pass a runt to bit 0, which at ss, 1.08 V, 80 C settled 3 ns after the stop on the earlier block that GATE stopped directly (design review B2). The code counts the rising edges of R0 up to the stop, so a gate that ends between two sampling edges leaves one count more than the edges inside it, and the transitions lie about one period and a stage delay before their edges. Read the code at least 4.5 ns after GATE falls. The stop comes up to about one and a half periods after GATE, and the carry through bits 1 to 4 takes up to about 0.8 ns more at ss. Hold RESET_B low for at least 2 ns. Bit 0 needs about 0.75 ns of reset at ss, 1.08 V, 80 C, and after 0.5 ns it still held a one (scratch runs of the extracted block on the benches of this release, outside CI).
 
 ## Views
 
