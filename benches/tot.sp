@@ -84,7 +84,7 @@ let check_fall = vector(checks) * 0
 let gate_code = vector(checks) * 0
 let gate_changed = vector(checks) * 0
 let gates_seen = 0
-let coarse = 7
+let coarse = 8
 let bisections = 10
 let sweeps = coarse + 2 * bisections
 let coarse_width = vector(coarse) * 0
@@ -232,16 +232,16 @@ if trimmed
 end
 
 * Sweep the stop across the transitions to code 4 (odd to even) and to
-* code 5 (even to odd): seven coarse phases half a period apart, from one
-* and a half periods before edge 4 to half a period after edge 5, then ten
+* code 5 (even to odd): eight coarse phases half a period apart, from two
+* periods before edge 4 to half a period after edge 5, then ten
 * bisections of each code change, from half a period to below 0.5 ps. The
-* block stops at the first rising edge of CK after GATE falls, so a
-* transition comes about a period before its edge. Each gate is one
-* transient from the operating point, as the long gate is, so its edges
-* fall where the long gate's did.
+* block samples GATE just before each rising edge of CK and stops after the
+* edge that follows a sample of GATE low, so a transition comes 1.3 to 1.5
+* periods before its edge. Each gate is one transient from the operating
+* point, as the long gate is, so its edges fall where the long gate's did.
 if finished
   let pitch = 1e-12 * (edge_ps[index_odd] - edge_ps[index_even]) / 2
-  let first_width = 1e-12 * edge_ps[index_even] - 3 * pitch
+  let first_width = 1e-12 * edge_ps[index_even] - 4 * pitch
   let gate_index = 0
   while gate_index lt sweeps
     let running = 1

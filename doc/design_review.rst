@@ -62,8 +62,7 @@ First review
      - Current split. The kit's Liberty gives the four flops 48 to 71 uA at their summed clocks, against 30 uA in the first plan.
      - medium
      - Budget of 70 uA for the flops, 120 uA ring, 15 uA bias, 50 uA buffer and TSPC, 45 uA margin.
-     - The block's power bench (row supply_current) in CI. At tt, trimmed to 1 GHz, the block draws 227.8 uA, 106.2 uA on VDDA (ring and bias) and 121.6 uA on VDD (gate driver, tap buffer and counter), against 300 uA (``doc/reach.md``, sign-off run in CI on commit 13737b2). The digital part is over this budget's 120 uA by 1.6 uA, and the row holds with 72 uA to spare.
-     - closed
+     - The block's power bench (row supply_current) in CI. At tt, trimmed to 1 GHz, the block draws 227.8 uA, 106.2 uA on VDDA (ring and bias) and 121.6 uA on VDD (gate driver, tap buffer and counter), against 300 uA (``doc/reach.md``, sign-off run in CI on commit 13737b2). The digital part is over this budget's 120 uA by 1.6 uA, and the row holds with 72 uA to spare. The retimed stop adds a flop clocked every period: the same bench gives 261.3 uA at tt, 148.7 uA of it on VDD, and the row holds with 39 uA to spare (``doc/ring_timebase.md``).
    * - 9
      - The trim window is as wide as the step error. A 20 ps maximum step moved the frequency by 0.49 %.
      - medium
@@ -114,7 +113,7 @@ The plan's stage-topology section and its current and supply budgets were change
      - Current split without margin. 160 + 100 + 40 uA reached 300 uA exactly, and the 100 uA counter line used flops on their schematics, while the Liberty gives them up to 71 uA.
      - medium
      - Ring and bias 150 uA on their own supply, counter with buffer and gate inverter 110 uA, 40 uA margin.
-     - The study reads ring, bias, tap buffer and counter on their own supplies at 1 GHz: the chosen stage draws 89.4 and 19.3 uA, the buffer and counter 82.8 uA, with the kit flops on their schematics. The block has a supply pin of its own for the ring and bias (VDDA), and the power bench prints their current beside the total in every CI run: 106.2 uA for ring and bias (18.8 uA of it the bias branch) and 121.6 uA for the rest, 227.8 uA in all (``doc/reach.md``, sign-off run in CI on commit 13737b2). Ring and bias stay 44 uA under their 150 uA line, the counter, buffer and gate inverter run 11.6 uA over their 110 uA, and the total keeps 72 uA of margin.
+     - The study reads ring, bias, tap buffer and counter on their own supplies at 1 GHz: the chosen stage draws 89.4 and 19.3 uA, the buffer and counter 82.8 uA, with the kit flops on their schematics. The block has a supply pin of its own for the ring and bias (VDDA), and the power bench prints their current beside the total in every CI run: 106.2 uA for ring and bias (18.8 uA of it the bias branch) and 121.6 uA for the rest, 227.8 uA in all (``doc/reach.md``, sign-off run in CI on commit 13737b2). Ring and bias stay 44 uA under their 150 uA line, the counter, buffer and gate inverter run 11.6 uA over their 110 uA, and the total keeps 72 uA of margin. With the retimed stop of this release the rest draws 148.7 uA and ring and bias 112.6 uA (``doc/ring_timebase.md``).
      - closed
    * - 14
      - A supply-compensating bias would draw DC current through the VCTRL pin. The benches drive VCTRL through 10 kOhm, so the source-gate voltage would sit about 50 mV below the null the tool found, where the spread is about 8 %.

@@ -1,4 +1,4 @@
-* ring_timebase stand-in: the known ring of tot_standin_known.spice with Q4 inverted from 5.0 to 5.2 ns after every fall of GATE, inside the watch from 4.5 to 6 ns, while GATE is low; tot.sp must read every code right and flag every gate as changed, so its figures show 27 stop errors and 4 check misses
+* ring_timebase stand-in: the known ring of tot_standin_known.spice with Q4 inverted from 5.0 to 5.2 ns after every fall of GATE, inside the watch from 4.5 to 6 ns, while GATE is low; tot.sp must read every code right and flag every gate as changed, so its figures show 28 stop errors and 4 check misses
 .subckt ring_timebase VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4
 bphase VSS PHASE i = v(GATE) > 0.6 ? 1e-3 * max(2.5 * (v(VCTRL) - 0.3), 0) : (v(RESET_B) < 0.6 ? -1e-2 * v(PHASE) : 0)
 cphase PHASE VSS 1p

@@ -104,7 +104,7 @@ The ring and the bias run from their own supply, VDDA, and everything else from 
 | VDDA | the ring row's VDD rail, from stage 0 to the end of the bias |
 | VDD | the kit row's VDD rail along the top, metal 1 straps from bit 0's VDD rail up to a bar above bit 0, and metal 1 from the bar up to the top rail past the end of the kit row |
 
-Every port is labelled in the top cell: VDD, VDDA and VSS on metal 1, VCTRL, RESET_B and Q0 on metal 3, GATE on metal 4, Q1 to Q4 on metal 2 over each flop's Q. The ring nodes R0 to R(N-1), VBP, CK and EN carry labels in the top cell too, so benches can probe them after extraction (`v(xdut.r0)`). With the retimed stop the block is 87.56 by 18.34 um, against 80.64 um before, and misses the specification's 1500 um2 stretch row (the figure of each sign-off run is in its table). The hold flop is the cell that does not fit: the kit row had about 9 um free beside the gate driver and 8.6 um at its end, and the flop is 13.92 um wide.
+Every port is labelled in the top cell: VDD, VDDA and VSS on metal 1, VCTRL, RESET_B and Q0 on metal 3, GATE on metal 4, Q1 to Q4 on metal 2 over each flop's Q. The ring nodes R0 to R(N-1), VBP, CK and EN carry labels in the top cell too, so benches can probe them after extraction (`v(xdut.r0)`). With the retimed stop the block is 87.56 by 18.34 um, against 80.64 um before, and sign-off gives it 1620.8 um2, which misses the specification's 1500 um2 stretch row. The hold flop is the cell that does not fit: the kit row had about 9 um free beside the gate driver and 8.6 um at its end, and the flop is 13.92 um wide.
 
 `layout/tspc_toggle.tcl` draws the counter's bit 0 in seven columns with fixed sizes, every device one finger. It is 24.03 um by 7.85 um, and sign-off gives it 195.89 um2 in the same run (see `doc/tspc_toggle.md`).
 

@@ -29,7 +29,9 @@ The subcircuit's port order is VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4. V
 | bit 0 | `tspc_toggle` | clocked on rising edges of CK, see `doc/tspc_toggle.md` |
 | bits 1 to 4 | `sg13g2_dfrbp_1` | each clocked by the previous bit's complement output, D tied to its own Q_N |
 
-RESET_B clears all five bits and the hold flop. When GATE rises, EN rises through the stop gate at once, the parked edge at stage 0 starts the ring, and the first rising edge of R0 reaches the counter about 0.6 to 0.8 ns later. The stop is retimed. The hold flop samples GATE on each falling edge of R2, about one stage delay before R0 rises, and while it holds a one, EN stays high. When GATE falls, the ring therefore runs on until the first falling edge of R2 after it, and EN falls about 0.2 to 0.4 ns after the rising edge of CK that follows (0.23 ns on the schematic and about 0.3 ns on the extracted block at ss, 1.08 V, 80 C), while R0 is high or falling. A stop that cuts a rising edge of R0 short would leave R0 part way up, and the tap buffer would then pass a runt to bit 0, which at ss, 1.08 V, 80 C settled 3 ns after the stop on the earlier block that GATE stopped directly (design review B2). The code counts the rising edges of R0 up to the stop, so a gate that ends between two sampling edges leaves one count more than the edges inside it, and the transitions lie about one period and a stage delay before their edges. Read the code at least 4.5 ns after GATE falls. The stop comes up to about one and a half periods after GATE, and the carry through bits 1 to 4 takes up to about 0.8 ns more at ss. Hold RESET_B low for at least 2 ns. Bit 0 needs about 0.75 ns of reset at ss, 1.08 V, 80 C, and after 0.5 ns it still held a one (scratch runs of the extracted block on the benches of this release, outside CI).
+RESET_B clears all five bits and the hold flop. When GATE rises, EN rises through the stop gate at once, the parked edge at stage 0 starts the ring, and the first rising edge of R0 reaches the counter about 0.6 to 0.8 ns later. The stop is retimed. The hold flop samples GATE on each falling edge of R2, about one stage delay before R0 rises, and while it holds a one, EN stays high. When GATE falls, the ring therefore runs on until the first falling edge of R2 after it, and EN falls about 0.2 to 0.4 ns after the rising edge of CK that follows (0.23 ns on the schematic and about 0.3 ns on the extracted block at ss, 1.08 V, 80 C), while R0 is high or falling. A stop that cuts a rising edge of R0 short would leave R0 part way up, and the tap buffer would then pass a runt to bit 0, which at ss, 1.08 V, 80 C settled 3 ns after the stop on the earlier block that GATE stopped directly (design review B2). The code counts the rising edges of R0 up to the stop, so a gate that ends between two sampling edges leaves one count more than the edges inside it, and the transitions lie about one period and a stage delay before their edges. Read the code at least 4.5 ns after GATE falls. The stop comes up to about one and a half periods after GATE, and the carry through bits 1 to 4 takes up to about 0.8 ns more at ss. Hold RESET_B low for at least 2 ns. Bit 0 needs about 0.75 ns of reset at ss, 1.08 V, 80 C, and after 0.5 ns it still held a one (scratch runs of the extracted block on the benches of this release, outside CI). The hold flop and R2's inverter cost current: at tt, trimmed to 1 GHz, the block drew 261.3 uA, 148.7 uA of it from VDD, against 227.8 uA and 121.6 uA before the retime (`signoff sim signoff/ring_timebase.toml power --corner tt` on the working tree of the retimed block).
+
+The hold flop samples GATE on the falling edges of R(N-1), which the block takes from the ring's return wire, and the schematic writer names its inverter's output R(N-1)_B.
 
 ## Views
 
@@ -42,7 +44,7 @@ RESET_B clears all five bits and the hold flop. When GATE rises, EN rises throug
 | bias and block layout | `layout/ring_bias.tcl`, `layout/ring_timebase.tcl` | `build/gds/ring_bias.gds`, `build/gds/ring_timebase.gds` |
 | testbench parameters | the record | `build/sizing/ring_timebase.spice` (`.param vctrl=...`) |
 
-xschem can't repeat a stage N times with alternating parking, so the tool writes the block schematic, and the tests fail if the committed copy differs from a fresh one. `doc/layout.md` describes the floorplan and the routing. The block is 80.64 by 18.34 um, 1492.7 um2 in sign-off, against the specification's 1500 um2 (a stretch row), and LVS matches 197 devices and 104 nets (`signoff run signoff/ring_timebase.toml --only drc,lvs,pex` before commit of the VDDA split).
+xschem can't repeat a stage N times with alternating parking, so the tool writes the block schematic, and the tests fail if the committed copy differs from a fresh one. `doc/layout.md` describes the floorplan and the routing. The block is 87.56 by 18.34 um, 1620.8 um2 in sign-off, which misses the specification's 1500 um2 (a stretch row), and LVS matches 228 devices and 11 ports (`signoff run signoff/ring_timebase.toml --only drc,lvs -v` on the working tree of the retimed stop). Before the retime it was 80.64 um wide and 1492.7 um2.
 
 ## Extraction
 
@@ -89,6 +91,10 @@ The tune and power testbenches hold rows 1 and 5 on the extracted block, at all 
 ## Temperature, supply and hold
 
 The tempco, supply and hold testbenches hold rows 2 and 3 and the project's row hold_code on the extracted block. `doc/temperature_supply_hold.md` describes them and gives the results.
+
+## ToT code
+
+The tot testbench holds row 6 (inl), the stretch rows dnl and first_edge, and the project's rows stop_errors, tot_checks and tot_count on the extracted block at tt, ss and ff. `doc/tot.md` describes it and gives the results, and the stop-phase sweep there is what retimed the stop.
 
 ## Faults
 

@@ -15,9 +15,9 @@ The code that a gate of known width leaves in the counter is what a pixel's user
 
 The testbench drives the block as every testbench of the block does, with VCTRL through 10 kOhm, GATE through `sg13g2_inv_1` and `sg13g2_inv_2`, RESET_B through `sg13g2_inv_1`, and an `sg13g2_inv_1` load on each Q. It first trims VCTRL to 1 GHz with the tune testbench's search (`benches/trim.inc`). Each gate rises 175 ps into the transient at the source, with 50 ps edges, and every width below is the width at the block's GATE pin, between its crossings of VDD/2.
 
-**Long gate.** One gate of 31.4 ns from the operating point gives the time of every rising crossing of CK through VDD/2 after GATE rises (e_k for the k-th). The same run checks the counter bit by bit. A carry through all five bits takes longer than a period, so the whole code is never valid while the ring runs. Instead, bit 0 must toggle exactly once between neighbouring edges of CK, and each later bit exactly once between neighbouring falling edges of the bit before it, never before the first such edge, and at most once after the last (exactly once if the last is more than 2 ns before the end). `count_misses` counts the windows that break this rule.
+**Long gate.** One gate of 32.4 ns from the operating point gives the time of every rising crossing of CK through VDD/2 after GATE rises (e_k for the k-th). The same run checks the counter bit by bit. A carry through all five bits takes longer than a period, so the whole code is never valid while the ring runs. Instead, bit 0 must toggle exactly once between neighbouring edges of CK, and each later bit exactly once between neighbouring falling edges of the bit before it, never before the first such edge, and at most once after the last (exactly once if the last is more than 2 ns before the end). `count_misses` counts the windows that break this rule.
 
-**Stop latency.** The block stops at the first falling edge of R2 after GATE falls, just before the next rising edge of CK, so code k appears for a gate that ends about one period and a stage delay before e_k (see `doc/ring_timebase.md`). The stop-phase sweep finds this latency at both parities. Seven gates half a period apart run from one and a half periods before e_4 to half a period after e_5, and ten more gates bisect each of the changes to code 4 (odd to even) and to code 5 (even to odd), from half a period down to about 0.49 ps. Each gate is one transient from the operating point, like the long gate, so its edges fall where the long gate's did. The change to code T is placed in the middle of its last bracket, and its latency is that width less e_T.
+**Stop latency.** The hold flop samples GATE on each falling edge of R2, and the block stops shortly after the rising edge of CK that follows the first sample of GATE low, so code k appears for a gate that ends about one period and a stage delay before e_k (see `doc/ring_timebase.md`). The stop-phase sweep finds this latency at both parities. Eight gates half a period apart run from two periods before e_4 to half a period after e_5, and ten more gates bisect each of the changes to code 4 (odd to even) and to code 5 (even to odd), from half a period down to about 0.49 ps. Each gate is one transient from the operating point, like the long gate, so its edges fall where the long gate's did. The change to code T is placed in the middle of its last bracket, and its latency is that width less e_T.
 
 **Transitions.** The width at which code k first appears is
 
@@ -27,7 +27,7 @@ and the figures take every W_k from 2 to 30 ns. A least-squares line W = a + b k
 
 INL_k = (W_k - a - b k) / b,  DNL_k = (W_(k+1) - W_k) / b - 1
 
-`inl_lsb` and `dnl_lsb` are the largest magnitudes. `first_edge_periods` is e_1 / b, the delay from GATE rising at the pin to the first counted edge of CK. A gate of at most 30 ns leaves at most 30 counts at 1 GHz, so no code in the range wraps the 5-bit counter.
+`inl_lsb` and `dnl_lsb` are the largest magnitudes. `first_edge_periods` is e_1 / b, the delay from GATE rising at the pin to the first counted edge of CK. A gate of at most 30 ns leaves at most 31 counts, so no code in the range wraps the 5-bit counter. The long gate runs past 32 counts, and its toggle windows check the wrap.
 
 **Stop errors.** Every sweep gate is read 4.5 ns after GATE falls at the pin, which leaves the block up to one and a half periods to stop and the carry time to settle. Its code must be one of the two neighbours of the transition nearest its width, and no Q may flip or sit between 20 % and 80 % of VDD from then until 6 ns after the fall. `stop_errors` counts the gates that break either rule.
 
@@ -56,10 +56,10 @@ The retimed block holds every row at every corner. The figures below come from `
 | Corner | VCTRL (V) | LSB (ps) | INL (LSB) | DNL (LSB) | First edge (periods) | Latency, even / odd (ps) | stop_errors | check_misses | count_misses |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 1.2 V, 27 C | 0.618 | 1000.0 | 0.0047 | 0.0067 | 0.814 | -1355.1 / -1352.2 | 0 | 0 | 0 |
-| ss, 1.08 V, 80 C | 0.777 | 999.3 | 0.0074 | 0.0087 | 1.005 | -1480.7 / -1477.3 | 0 | 0 | 0 |
-| ff, 1.32 V, -20 C | 0.559 | 999.6 | 0.0216 | 0.0090 | 0.657 | -1283.6 / -1280.2 | 0 | 0 | 0 |
+| ss, 1.08 V, 80 C | 0.777 | 999.3 | 0.0075 | 0.0087 | 1.005 | -1480.8 / -1477.3 | 0 | 0 | 0 |
+| ff, 1.32 V, -20 C | 0.559 | 999.6 | 0.0217 | 0.0090 | 0.657 | -1283.6 / -1280.2 | 0 | 0 | 0 |
 
-Each run takes 28 transitions (codes 4 to 31 lie between 2 and 30 ns), brackets both code changes to 0.49 ps, and reads 30, 31, 3 and 4 at its check gates. At tt the largest INL is at code 5, among the first periods after the start, which run a little slower (`doc/topology_study.md`). An independent least-squares fit of the tt run's transitions, done with awk on the log, gave an LSB of 999.999 ps and an INL of 0.00471 LSB at code 5, against 1000.0 ps and 0.0047 LSB from the post script.
+Each run takes 28 transitions (codes 4 to 31 lie between 2 and 30 ns), brackets both code changes to 0.49 ps, and reads 30, 31, 3 and 4 at its check gates. At tt the largest INL is at code 5, among the first periods after the start, which run a little slower (`doc/topology_study.md`). An independent least-squares fit of the tt run's transitions, done with awk on the log, gave an LSB of 999.998 ps and an INL of 0.00472 LSB at code 5, against 1000.0 ps and 0.0047 LSB from the post script.
 
 The same testbench on the block that GATE stopped directly, before the retime, gave these figures (the same commands on the working tree before the retime, with the testbench as it then was: a 0.5 ns reset pulse, codes read 2.5 ns after GATE fell and watched to 4 ns, eleven coarse gates a quarter period apart and nine bisections):
 
@@ -78,8 +78,8 @@ At ss the last gate of the bisection of the change to code 5, 4474.47 ps at the 
 - The sweep crosses the changes to codes 4 and 5 only. The carries into bits 3 and 4 (codes 8 and 16) are checked while the ring runs, by the long gate's toggle windows, but no gate stops on them.
 - The toggle windows count a later bit's toggle in the window after the earlier bit's falling crossing. A counter whose bits switched together within one time step would be miscounted, which a ripple counter does not do.
 - A gate shorter than the first sampling edge, about 0.5 to 0.9 ns at the pin, stops the ring at once, as the block without the hold flop did, and can cut an edge of R0 short. Such gates lie outside the range of 2 to 30 ns and are not run.
-- The hold flop samples GATE asynchronously. A GATE that falls inside its setup and hold window delays the stop by at most a period, which the bisection to 0.49 ps would show as a code that is not a neighbour or that changes late, but a flop that resolved more slowly than the bisection's points reached would not be seen.
+- The hold flop samples GATE asynchronously. A GATE that falls inside its setup and hold window leaves the flop to resolve, and the bisection to 0.49 ps found no code error there at any corner, but a flop that resolved more slowly than the points that the bisection reached would not be seen.
 
 ## Tests
 
-`tests/tot.test` runs the post script's arithmetic on synthetic logs: an INL just inside and just past 1 LSB (0.995 and 1.005, from shifts that leave the fitted line where it was), unequal errors of both signs in both orders, a missing transition, codes that skip or change after the stop, codes past 32, bisection brackets either side of 2 ps, and truncated, garbled and out-of-order logs, which must fail. `tests/benches.test` runs the testbench itself on stand-in blocks in `tests/cases/` (`tot_standin_*.spice`): an ideal ring and counter, a counter that steps from 4 to 6, a Q4 that flips 3 ns after every stop, and a garbled and a missing netlist.
+`tests/tot.test` runs the post script's arithmetic on synthetic logs: an INL just inside and just past 1 LSB (0.995 and 1.005, from shifts that leave the fitted line where it was), unequal errors of both signs in both orders, a missing transition, codes that skip or change after the stop, codes past 32, bisection brackets either side of 2 ps, and truncated, garbled and out-of-order logs, which must fail. `tests/benches.test` runs the testbench itself on stand-in blocks in `tests/cases/` (`tot_standin_*.spice`): an ideal ring and counter, a counter that steps from 4 to 6, a Q4 that flips 5 ns after every fall of GATE, and a garbled and a missing netlist.
