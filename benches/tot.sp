@@ -19,9 +19,9 @@ ring_timebase ToT code against gate width, and the stop phase
 .param width2=1n
 .param width3=1n
 .param width4=1n
-.param watch=6.2n
+.param watch=4.7n
 .param hold_reset=2n
-.param gap=9n
+.param gap=7.5n
 .param start1=175p
 .param start2={start1+width1+gap}
 .param start3={start2+width2+gap}
@@ -73,11 +73,11 @@ let most_edges = 40
 let edge_ps = vector(most_edges) * 0
 let edge_count = 0
 
-* Read each gate's code 4.5 ns after GATE falls and watch it to 6 ns. The
+* Read each gate's code 3.5 ns after GATE falls and watch it to 4.5 ns. The
 * block stops up to about one and a half periods after GATE falls, and the
 * carry through the four flops takes up to about 0.8 ns more at ss.
-let settle = 4.5e-9
-let watch_to = 6e-9
+let settle = 3.5e-9
+let watch_to = 4.5e-9
 let checks = 4
 let check_rise = vector(checks) * 0
 let check_fall = vector(checks) * 0

@@ -3,14 +3,17 @@
 * Each level is one transient from its own operating point, with the ring
 * parked at the level's VCTRL (the deck's parameter vlevel) until GATE
 * rises at 0.2 ns. Rising crossings of R0 through VDD/2 are counted in a
-* 5 ns window, 8 ns after GATE at 1.2 V and 0.3 V and 12 ns after it in
-* the search. The restart kicks VCTRL and VBP, which settle slowly through
-* the 10 kOhm drive and the decoupling capacitors, and 12 ns is where the
-* slowest point, ss at 1.08 V and -20 C near 1 GHz, has settled to within
-* 0.1 % (doc/reach.md). Whole periods spanning 3 ns give a frequency, and
-* 5 ns holds that much down to 0.8 GHz.
+* 5 ns window, 6 ns after GATE at 1.2 V, 3 ns after it at 0.3 V, where the
+* ring is stalled and gives only a bound, and 12 ns after it in the search.
+* The restart kicks VCTRL and VBP, which settle slowly through the 10 kOhm
+* drive and the decoupling capacitors. 12 ns is where the slowest point, ss
+* at 1.08 V and -20 C near 1 GHz, has settled to within 0.1 %, and at 1.2 V
+* every point has settled to within 0.1 % after 6 ns (doc/reach.md). Whole
+* periods spanning 3 ns give a frequency, and 5 ns holds that much down to
+* 0.8 GHz.
 let gate_at = 0.2e-9
-let rail_settle = 8e-9
+let high_settle = 6e-9
+let low_settle = 3e-9
 let search_settle = 12e-9
 let window = 5e-9
 let least = 3
@@ -118,7 +121,10 @@ while k lt levels
     let use_middle = (1 - pick1 - pick2) * (1 - in_straight)
     let v = pick1 * (x0 + u1) + pick2 * (x0 + u2) + use_straight * straight + use_middle * (v_a + v_b) / 2
   end
-  let from = gate_at + rail_settle
+  let from = gate_at + high_settle
+  if k eq 1
+    let from = gate_at + low_settle
+  end
   if k ge 2
     let from = gate_at + search_settle
   end

@@ -8,8 +8,8 @@ Each level is one transient from its own operating point. The ring is parked at 
 
 | Level | VCTRL | Window | Figure |
 |---|---|---|---|
-| 0 | 1.2 V | 8.2 to 13.2 ns | `f_high_ghz`, row reach_high (at least 1 GHz) |
-| 1 | 0.3 V | 8.2 to 13.2 ns | `f_low_ghz`, row reach_low (at most 1 GHz) |
+| 0 | 1.2 V | 6.2 to 11.2 ns | `f_high_ghz`, row reach_high (at least 1 GHz) |
+| 1 | 0.3 V | 3.2 to 8.2 ns | `f_low_ghz`, row reach_low (at most 1 GHz) |
 | 2 to 6 | the search | 12.2 to 17.2 ns | `f_trim_ghz`, row reach_trim (0.995 to 1.005 GHz), and `v_trim` |
 
 At 0.3 V the ring is stalled or nearly so at every point. With k crossings in the window, its period is longer than 5 ns / (k + 1), so `f_low_ghz` is then the upper bound (k + 1) / 5 ns, and the log says that it is a bound. An upper bound is a safe figure for a row with a maximum.
@@ -24,7 +24,7 @@ The search stops at the first level within 0.2 % of 1 GHz, and `f_trim_ghz` is t
 
 ### Settling
 
-When GATE rises, the nodes between each switch and its source, which float while the ring is parked, kick VCTRL and VBP (design review B3). Both settle through the 10 kOhm drive and the decoupling capacitors, so the period approaches its final value slowly, and most slowly at ss and -20 C. `study/settle.sp` runs the extracted block for 40 ns at VCTRL 1.2, 0.75 and 0.3 V and compares the frequency in 5 ns windows with the frequency from 25 to 40 ns. The table gives the error of the window that the testbench uses, and of the one 4 ns earlier (runs through a scratch configuration that names `study/settle.sp` as a bench, `signoff sim ... --corner C --at temp=T --at vdd=V`, on commit 2389e2f).
+When GATE rises, the nodes between each switch and its source, which float while the ring is parked, kick VCTRL and VBP (design review B3). Both settle through the 10 kOhm drive and the decoupling capacitors, so the period approaches its final value slowly, and most slowly at ss and -20 C. `study/settle.sp` runs the extracted block for 40 ns at VCTRL 1.2, 0.75 and 0.3 V and compares the frequency in 5 ns windows with the frequency from 25 to 40 ns. The table gives the error of the windows that the testbench used until the tot testbench came (from 8.2 ns at 1.2 V and from 12.2 ns in the search), and of earlier ones (runs through a scratch configuration that names `study/settle.sp` as a bench, `signoff sim ... --corner C --at temp=T --at vdd=V`, on commit 2389e2f).
 
 | Point | VCTRL 1.2 V, window from 8.2 ns | from 6.2 ns | VCTRL 0.75 V, window from 12.2 ns | from 8.2 ns |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ When GATE rises, the nodes between each switch and its source, which float while
 | ff, 1.32 V, -20 C | -0.031 % | -0.060 % | +0.007 % (2.28 GHz) | +0.017 % |
 | ff, 1.32 V, 80 C | +0.013 % | +0.022 % | +0.032 % (1.98 GHz) | +0.090 % |
 
-Near 1 GHz at ss and -20 C the frequency is still 0.33 % low 8 ns after GATE, most of the reach_trim window, and within 0.07 % at 12 ns. That is why the search levels open their window 12 ns after GATE. The levels at the ends of the range settle faster and open theirs at 8 ns.
+Near 1 GHz at ss and -20 C the frequency is still 0.33 % low 8 ns after GATE, most of the reach_trim window, and within 0.07 % at 12 ns. That is why the search levels open their window 12 ns after GATE. The level at 1.2 V settles faster and opens its window at 6 ns, where every point of the table is within 0.1 %, and the level at 0.3 V, where the ring is stalled and gives only a bound, opens its window at 3 ns. Until the tot testbench came, both opened at 8 ns, and the earlier windows save about 7 ns of each trim (about 2.5 minutes of CI, `doc/ci_time.md`).
 
 ## power testbench
 

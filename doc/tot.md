@@ -29,9 +29,9 @@ INL_k = (W_k - a - b k) / b,  DNL_k = (W_(k+1) - W_k) / b - 1
 
 `inl_lsb` and `dnl_lsb` are the largest magnitudes. `first_edge_periods` is e_1 / b, the delay from GATE rising at the pin to the first counted edge of CK. A gate of at most 30 ns leaves at most 31 counts, so no code in the range wraps the 5-bit counter. The long gate runs past 32 counts, and its toggle windows check the wrap.
 
-**Stop errors.** Every sweep gate is read 4.5 ns after GATE falls at the pin, which leaves the block up to one and a half periods to stop and the carry time to settle. Its code must be one of the two neighbours of the transition nearest its width, and no Q may flip or sit between 20 % and 80 % of VDD from then until 6 ns after the fall. `stop_errors` counts the gates that break either rule.
+**Stop errors.** Every sweep gate is read 3.5 ns after GATE falls at the pin, which leaves the block up to one and a half periods to stop and the carry time to settle. Its code must be one of the two neighbours of the transition nearest its width, and no Q may flip or sit between 20 % and 80 % of VDD from then until 4.5 ns after the fall. `stop_errors` counts the gates that break either rule.
 
-**Check gates.** One last transient runs four gates, 0.3 LSB either side of the last transition below 30 ns and of the first above 2 ns, each read and reset before the next. Each gate is read as the sweep gates are, then RESET_B is pulsed low for 2 ns, 6.2 ns after GATE falls. The first gate starts from the operating point and the others after about 0.75 ns of park, so the codes are checked after a long park and after short ones (design review B3). `check_misses` counts the gates whose code is not the one that the transitions predict, or that changes after the stop.
+**Check gates.** One last transient runs four gates, 0.3 LSB either side of the last transition below 30 ns and of the first above 2 ns, each read and reset before the next. Each gate is read as the sweep gates are, then RESET_B is pulsed low for 2 ns, 4.7 ns after GATE falls. The first gate starts from the operating point and the others after about 0.75 ns of park, so the codes are checked after a long park and after short ones (design review B3). `check_misses` counts the gates whose code is not the one that the transitions predict, or that changes after the stop.
 
 ## Figures
 
@@ -59,7 +59,7 @@ The retimed block holds every row at every corner. The figures below come from `
 | ss, 1.08 V, 80 C | 0.777 | 999.3 | 0.0075 | 0.0087 | 1.005 | -1480.8 / -1477.3 | 0 | 0 | 0 |
 | ff, 1.32 V, -20 C | 0.559 | 999.6 | 0.0217 | 0.0090 | 0.657 | -1283.6 / -1280.2 | 0 | 0 | 0 |
 
-Each run takes 28 transitions (codes 4 to 31 lie between 2 and 30 ns), brackets both code changes to 0.49 ps, and reads 30, 31, 3 and 4 at its check gates. At tt the largest INL is at code 5, among the first periods after the start, which run a little slower (`doc/topology_study.md`). An independent least-squares fit of the tt run's transitions, done with awk on the log, gave an LSB of 999.998 ps and an INL of 0.00472 LSB at code 5, against 1000.0 ps and 0.0047 LSB from the post script.
+Each run takes 28 transitions (codes 4 to 31 lie between 2 and 30 ns), brackets both code changes to 0.49 ps, and reads 30, 31, 3 and 4 at its check gates. At tt the largest INL is at code 5, among the first periods after the start, which run a little slower (`doc/topology_study.md`). An independent least-squares fit of the tt run's transitions, done with awk on the log, gave an LSB of 1000.000 ps and an INL of 0.00472 LSB at code 5, against 1000.0 ps and 0.0047 LSB from the post script.
 
 The same testbench on the block that GATE stopped directly, before the retime, gave these figures (the same commands on the working tree before the retime, with the testbench as it then was: a 0.5 ns reset pulse, codes read 2.5 ns after GATE fell and watched to 4 ns, eleven coarse gates a quarter period apart and nine bisections):
 
