@@ -35,8 +35,8 @@ The tot bench took 1726 core seconds against the 1650 to 1850 that the budget of
 | The tot bench reads its codes 3.5 ns after GATE falls and watches them to 4.5 ns, instead of 4.5 and 6 ns, and its check gates are 7.5 ns apart instead of 9 ns | about 25 s of each tot run, about 75 core seconds | about 0.9 ns of margin over the latest stop and carry at ss (about 2.6 ns after GATE falls), where there were about 1.9 ns |
 | The tot sweep's coarse gates start two periods before edge 4 instead of one and a half | costs one more gate, about 13 s of each tot run | none; at ss the change to code 4 lay only 20 ps inside the shorter range |
 
-Together they take about 330 core seconds, or 2.8 minutes, off the run above, which puts CI at about 54.5 minutes. This figure is an estimate from the core seconds. The closing run of the issue that made these changes is the measured one.
+Together they were estimated to take about 330 core seconds, or 2.8 minutes, off the run above. `.ci/run` on a fresh clone of commit 6a5f806, with the economies, pinned to two cores in the same way, printed `300 passed, 0 failed` and ended after 52.7 minutes: tot took 1587 core seconds and tune 2779.
 
 ## Budget for the benches to come
 
-About 5.5 minutes remain below 60, and none below 55. The jitter bench (1 run, a trim and 200 periods after 12 ns of settling, about 400 to 600 core seconds, 3.3 to 5 minutes on 2 cores) must therefore bring an economy of its own. One is at hand: the tune search windows opened at 10 ns instead of 12 ns save about 2.1 minutes, at the cost of a settling error of up to 0.15 % at ss and -20 C (`doc/reach.md`).
+About 7 minutes remain below 60, and 2.3 below 55. The jitter bench (1 run, a trim and 200 periods after 12 ns of settling, about 400 to 600 core seconds, 3.3 to 5 minutes on 2 cores) must therefore bring an economy of its own. One is at hand: the tune search windows opened at 10 ns instead of 12 ns save about 2.1 minutes, at the cost of a settling error of up to 0.15 % at ss and -20 C (`doc/reach.md`).

@@ -82,4 +82,4 @@ At ss the last gate of the bisection of the change to code 5, 4474.47 ps at the 
 
 ## Tests
 
-`tests/tot.test` runs the post script's arithmetic on synthetic logs: an INL just inside and just past 1 LSB (0.995 and 1.005, from shifts that leave the fitted line where it was), unequal errors of both signs in both orders, a missing transition, codes that skip or change after the stop, codes past 32, bisection brackets either side of 2 ps, and truncated, garbled and out-of-order logs, which must fail. `tests/benches.test` runs the testbench itself on stand-in blocks in `tests/cases/` (`tot_standin_*.spice`): an ideal ring and counter, a counter that steps from 4 to 6, a Q4 that flips 5 ns after every fall of GATE, and a garbled and a missing netlist.
+`tests/tot.test` runs the post script's arithmetic on synthetic logs: an INL just inside and just past 1 LSB (0.995 and 1.005, from shifts that leave the fitted line where it was), unequal errors of both signs in both orders, a missing transition, codes that skip or change after the stop, codes past 32, bisection brackets either side of 2 ps, and truncated, garbled and out-of-order logs, which must fail. `tests/benches.test` runs the testbench itself on stand-in blocks in `tests/cases/` (`tot_standin_*.spice`): an ideal ring and counter, a counter that steps from 4 to 6, a Q4 that flips 4 ns after every fall of GATE, and a garbled and a missing netlist.
