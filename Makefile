@@ -37,11 +37,19 @@ BUILDER := layout/paint.tcl layout/devices.tcl layout/columns.tcl layout/tracks.
 stage_record = $(word 2,$(subst :, ,$(filter $(1):%,$(STAGES))))
 stage_park = $(word 3,$(subst :, ,$(filter $(1):%,$(STAGES))))
 
-.PHONY: all views netlists layouts test check clean
+.PHONY: all fit views netlists layouts test check clean
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: views
+all: fit views
+
+# Device fit of every corner, with its report
+FIT := build/fit/report.md
+
+fit: $(FIT)
+
+$(FIT): illtoc/fit.tcl illtoc/ngspice.tcl illtoc/pool.tcl bin/illtoc
+	$(ILLTOC) fit build/fit $@
 
 views: netlists layouts
 
@@ -129,7 +137,7 @@ test: build/netlist/tspc_toggle.spice build/netlist/ring_stage_low.spice \
     build/netlist/ring_bias.spice build/netlist/ring_timebase.spice
 	tclsh tests/all.tcl
 
-check: test views
+check: test fit views
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || status=1; \

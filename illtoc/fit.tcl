@@ -316,6 +316,49 @@ proc ::illtoc::fit::start_threshold {points} {
     return [expr {$x - $y / $slope}]
 }
 
+# Shift of the threshold with drain voltage from the data: the gate
+# voltage at which the |Vds| = VDD/2 sweep reaches the current that the
+# |Vds| = VDD sweep gives 0.3 V past the threshold, scaled to the whole VDD
+proc ::illtoc::fit::start_shift {points threshold} {
+    variable vdd
+    set half [expr {$vdd / 2.0}]
+    set probe [expr {$threshold + 0.3}]
+    set width [lindex [lsort -real -unique [lmap point $points {lindex $point 0}]] end]
+    set full {}
+    set lower {}
+    foreach point $points {
+        lassign $point each vgs vds id
+        if {$each != $width} continue
+        if {abs($vds - $vdd) < 1e-9} {
+            lappend full [list $vgs $id]
+        } elseif {abs($vds - $half) < 1e-9} {
+            lappend lower [list $vgs $id]
+        }
+    }
+    set target {}
+    foreach pair [lsort -real -index 0 $full] {
+        if {[lindex $pair 0] >= $probe - 1e-9} {
+            set target [lindex $pair 1]
+            set from [lindex $pair 0]
+            break
+        }
+    }
+    if {$target eq ""} {
+        return 0.0
+    }
+    set previous {}
+    foreach pair [lsort -real -index 0 $lower] {
+        lassign $pair vgs id
+        if {$id >= $target && $previous ne ""} {
+            lassign $previous x0 y0
+            set crossing [expr {$x0 + ($vgs - $x0) * ($target - $y0) / ($id - $y0)}]
+            return [expr {($crossing - $from) * $vdd / ($vdd - $half)}]
+        }
+        set previous $pair
+    }
+    return 0.0
+}
+
 # Points inside the region a ring uses: |Vgs| at least threshold plus the
 # floor, and |Vds| at least the saturation voltage that the command gives
 # for a point (a command prefix taking vgs)
@@ -661,7 +704,7 @@ proc ::illtoc::fit::fit_length {points} {
     set square [square $points]
     set threshold [dict get $square vth]
     set inside [region $points $threshold [list [namespace current]::long_saturation $threshold]]
-    set start [dict create vth $threshold dvth 0.05 dw 0.0]
+    set start [dict create vth $threshold dvth [start_shift $points $threshold] dw 0.0]
     set short [short $inside $start]
     if {[dict get $short status] ne "ok"} {
         return [dict create square $square short $short converged 0]
@@ -977,6 +1020,8 @@ proc ::illtoc::fit::file_text {fit run} {
         set value [dict get $flat $key]
         if {$key eq "corner"} {
             lappend lines "$key $value"
+        } elseif {$value == Inf} {
+            lappend lines "$key Inf"
         } else {
             lappend lines [format "%s %.8g" $key $value]
         }
@@ -1130,7 +1175,7 @@ proc ::illtoc::fit::report {fits run} {
     lappend lines ""
     lappend lines "tox, epsrox, the overlap oxide toxov and the overlap lov are read from the kit's model card (sg13g2_moslv_parm.lib, with the corner section's factors and pre_layout = 1). The errors are taken over the region a ring uses: |Vgs| from the square law's Vth + 0.1 V to VDD, and |Vds| from the saturation voltage Vov / (1 + a Vov) to VDD, where a = mu0 / (2 vsat L) + theta is the fitted degradation (equation 3.28 with all of a taken as velocity saturation). Each error is the model's current over ngspice's, less 1. The minimum-inverter model has the square law's currents, so its error is the square law's."
     lappend lines ""
-    lappend lines "The short-channel fit is a simplex (tcllib math::optimize nelderMead, at most 400 iterations) over Vth, dVth and dW, each step solving the current factor and a by linear least squares of the relative error. It starts from the square law's Vth, dVth 0.05 V and dW 0, and is fitted twice, the second time over the region of its own saturation voltage. a is held at zero or above, because mobility degradation and velocity saturation only lower the current. dt_dep comes from the gate capacitance in inversion (|Vgs| = VDD, Vds = 0), whose slope against L over the four lengths is Cox'. mu0 follows from the current factor and Cox'. theta is the intercept of a least-squares line of a against mu0 / (2 L) over the four lengths, both terms held at zero or above, and vsat at each length takes the rest of a (Inf where nothing is left, meaning that the sweeps show no velocity saturation at that length)."
+    lappend lines "The short-channel fit is a simplex (tcllib math::optimize nelderMead, at most 400 iterations) over Vth, dVth and dW, each step solving the current factor and a by linear least squares of the relative error. It starts from the square law's Vth, from the shift between the two Id-Vgs sweeps for dVth, and from dW = 0, and is fitted twice, the second time over the region of its own saturation voltage. a is held at zero or above, because mobility degradation and velocity saturation only lower the current. dt_dep comes from the gate capacitance in inversion (|Vgs| = VDD, Vds = 0), whose slope against L over the four lengths is Cox'. mu0 follows from the current factor and Cox'. theta is the intercept of a least-squares line of a against mu0 / (2 L) over the four lengths, both terms held at zero or above, and vsat at each length takes the rest of a (Inf where nothing is left, meaning that the sweeps show no velocity saturation at that length)."
     lappend lines ""
     lappend lines "The temperature slopes come from fits at -20, 27 and 80 C: Vth falls linearly, and mu0 goes as (T / 300.15 K)^-k (equation 4.65 of the reference thesis, with its exponent 3/2 fitted as k). The temperature model holds every other parameter at 27 C, and its error at -20 and 80 C is printed beside the fits."
     lappend lines ""

@@ -14,7 +14,7 @@ The first block is `ring_timebase`, a current-starved single-ended ring gated by
 | `ring_stage_wide_low` | one ring stage at the stage study's starting point, with its switches and PMOS source in fingers, parked low | `tests/cases/record_wide.tcl` |
 | `tspc_toggle` | the counter's bit 0, a TSPC toggle flop with a keeper (`doc/tspc_toggle.md`) | fixed sizes |
 
-The other records are fixed test inputs in `tests/cases/` that hold sizes only. The sizing tool that will write records from a specification is not built yet, and `signoff/pending` lists it with every other open item.
+The other records are fixed test inputs in `tests/cases/` that hold sizes only. The sizing tool that will write records from a specification is not built yet. Its first part, the fit of the kit's devices at every corner that all its predictions will start from, runs in every build (`doc/fit.md`), and `signoff/pending` lists the rest with every other open item.
 
 ## Commands
 
@@ -22,8 +22,9 @@ Run everything from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every netlist and layout from source into `build/` |
-| `make check` | runs the tool's tests, builds every view, then runs `signoff run` on each configuration in `signoff/` |
+| `make` | fits the kit's devices at every corner (`build/fit/`), and builds every netlist and layout from source into `build/` |
+| `make fit` | the device fit alone: DC sweeps and capacitances of sg13_lv_nmos and sg13_lv_pmos in ngspice at the five corners, and the fitted parameters of the three delay models (`doc/fit.md`) |
+| `make check` | runs the tool's tests, the device fit and every view, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` does what CI does on a fresh machine: it installs the Debian packages it needs (tcllib, make), makes `$HOME/.xschem`, runs `make check`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
@@ -53,7 +54,7 @@ The block has two supply pins, VDD for the gate driver, the tap buffer and the c
 
 | Folder | Contents |
 |---|---|
-| `illtoc/` | the Tcl package (record reader, netlist tools, ngspice driver and job pool, the starved ring deck) |
+| `illtoc/` | the Tcl package (record reader, netlist tools, ngspice driver and job pool, the starved ring deck, the device fit) |
 | `sizing/` | the block's sizing record, written by `study/record.tcl` |
 | `study/` | the topology study's scripts, attempts and results |
 | `bin/` | the `illtoc` command |
