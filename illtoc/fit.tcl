@@ -1032,7 +1032,6 @@ proc ::illtoc::fit::file_text {fit run} {
 # Read a fit file. A missing or repeated key, a line that does not read,
 # or a value that is not a number stops the reader.
 proc ::illtoc::fit::read {path} {
-    variable kit
     if {![file readable $path]} {
         fail "no fit file $path"
     }
