@@ -13,6 +13,13 @@ namespace eval ::illtoc::fit {
     # Inverter length and the search's source lengths (um)
     variable lengths {0.13 0.4 0.5 0.6}
 
+    # Lengths of the capacitances alone, for bit 0's keepers (um)
+    variable capacitance_lengths {1}
+
+    # Capacitance sets: schematic devices, and extracted ones, which carry
+    # pre_layout = 0 because their layout is in the extracted netlist
+    variable layouts {{} 1 _layout 0}
+
     # Widths that are fitted, and the one that is only printed (um)
     variable widths {1 3 5}
     variable printed_widths {0.5}
@@ -70,11 +77,17 @@ proc ::illtoc::fit::all_widths {} {
     return [lsort -real [concat $printed_widths $widths]]
 }
 
+# Fitted lengths, then the capacitance lengths
+proc ::illtoc::fit::all_lengths {} {
+    variable lengths
+    variable capacitance_lengths
+    return [concat $lengths $capacitance_lengths]
+}
+
 # Instance tag of one device: n or p, length index, width index
 proc ::illtoc::fit::tag {model length width} {
-    variable lengths
     set type [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
-    set li [lsearch -exact -real $lengths $length]
+    set li [lsearch -exact -real [all_lengths] $length]
     set wi [lsearch -exact -real [all_widths] $width]
     if {$li < 0 || $wi < 0} {
         fail "no device $model at L $length um, W $width um in the sweep"
@@ -109,13 +122,17 @@ proc ::illtoc::fit::columns {} {
 # Names of the capacitance values a deck prints
 proc ::illtoc::fit::capacitance_names {} {
     variable models
-    variable lengths
+    variable layouts
     set result {}
     foreach model $models {
-        foreach length $lengths {
+        foreach length [all_lengths] {
             foreach width [all_widths] {
                 set tag [tag $model $length $width]
-                lappend result c_gate_$tag c_side_$tag c_inversion_$tag c_junction_$tag
+                foreach {suffix pre_layout} $layouts {
+                    foreach kind {gate side inversion junction} {
+                        lappend result c_$kind${suffix}_$tag
+                    }
+                }
             }
         }
     }
@@ -126,6 +143,7 @@ proc ::illtoc::fit::capacitance_names {} {
 # the sweep nodes and ground, PMOS between their mirror images below
 # ground, so one sweep drives both at the same |Vgs| and |Vds|.
 proc ::illtoc::fit::deck {corner temp} {
+    variable layouts
     variable models
     variable lengths
     variable vdd
@@ -149,28 +167,35 @@ proc ::illtoc::fit::deck {corner temp} {
         set gate [expr {$nmos ? "gate" : "pgate"}]
         set drain [expr {$nmos ? "drain" : "pdrain"}]
         lappend lines "" "* $model"
-        foreach length $lengths {
+        foreach length [all_lengths] {
             foreach width [all_widths] {
                 set tag [tag $model $length $width]
                 set size "w=${width}u l=${length}u"
 
                 # DC sweeps
-                lappend lines "v$tag $drain d$tag 0"
-                lappend lines "x$tag d$tag $gate 0 0 $model $size"
+                if {$length in $lengths} {
+                    lappend lines "v$tag $drain d$tag 0"
+                    lappend lines "x$tag d$tag $gate 0 0 $model $size"
+                }
 
-                # Gate at the switching point, |Vgs| = |Vds| = VDD/2
-                lappend lines "vcg$tag cg$tag 0 dc ${sign}$half ac 1"
-                lappend lines "vcd$tag cd$tag 0 dc ${sign}$half"
-                lappend lines "xcg$tag cd$tag cg$tag 0 0 $model $size"
+                foreach {suffix pre_layout} $layouts {
+                    set copy $tag$suffix
+                    set shape "$size pre_layout=$pre_layout"
 
-                # Gate in inversion, |Vgs| = VDD at Vds = 0
-                lappend lines "vci$tag ci$tag 0 dc ${sign}$vdd ac 1"
-                lappend lines "xci$tag 0 ci$tag 0 0 $model $size"
+                    # Gate at the switching point, |Vgs| = |Vds| = VDD/2
+                    lappend lines "vcg$copy cg$copy 0 dc ${sign}$half ac 1"
+                    lappend lines "vcd$copy cd$copy 0 dc ${sign}$half"
+                    lappend lines "xcg$copy cd$copy cg$copy 0 0 $model $shape"
 
-                # Drain junction, device off, drain at VDD/2 reverse
-                lappend lines "vjd$tag jd$tag 0 dc ${sign}$half ac 1"
-                lappend lines "vjb$tag jb$tag 0 0"
-                lappend lines "xj$tag jd$tag 0 0 jb$tag $model $size"
+                    # Gate in inversion, |Vgs| = VDD at Vds = 0
+                    lappend lines "vci$copy ci$copy 0 dc ${sign}$vdd ac 1"
+                    lappend lines "xci$copy 0 ci$copy 0 0 $model $shape"
+
+                    # Drain junction, device off, drain at VDD/2 reverse
+                    lappend lines "vjd$copy jd$copy 0 dc ${sign}$half ac 1"
+                    lappend lines "vjb$copy jb$copy 0 0"
+                    lappend lines "xj$copy jd$copy 0 0 jb$copy $model $shape"
+                }
             }
         }
     }
@@ -195,14 +220,18 @@ proc ::illtoc::fit::deck {corner temp} {
     }
     lappend lines "ac lin 1 $ac_frequency $ac_frequency"
     foreach model $models {
-        foreach length $lengths {
+        foreach length [all_lengths] {
             foreach width [all_widths] {
                 set tag [tag $model $length $width]
-                lappend lines "let c_gate_$tag = -imag(i(vcg$tag)) / $omega"
-                lappend lines "let c_side_$tag = imag(i(vcd$tag)) / $omega"
-                lappend lines "let c_inversion_$tag = -imag(i(vci$tag)) / $omega"
-                lappend lines "let c_junction_$tag = imag(i(vjb$tag)) / $omega"
-                lappend lines "print c_gate_$tag c_side_$tag c_inversion_$tag c_junction_$tag"
+                foreach {suffix pre_layout} $layouts {
+                    set copy $tag$suffix
+                    set names {}
+                    foreach {kind sign source} [list gate - vcg side "" vcd inversion - vci junction "" vjb] {
+                        lappend lines "let c_$kind${suffix}_$tag = ${sign}imag(i($source$copy)) / $omega"
+                        lappend names c_$kind${suffix}_$tag
+                    }
+                    lappend lines "print $names"
+                }
             }
         }
     }
@@ -644,31 +673,37 @@ proc ::illtoc::fit::capacitances {values model card} {
     variable lengths
     variable widths
     variable vacuum
+    variable layouts
     set result [dict create]
     set inversion {}
-    foreach length $lengths {
-        set gate {}
-        set side {}
-        set junction {}
-        foreach width $widths {
-            set tag [tag $model $length $width]
-            foreach key [list c_gate_$tag c_side_$tag c_inversion_$tag c_junction_$tag] {
-                if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
-                    fail "no capacitance $key of $model"
+    foreach length [all_lengths] {
+        foreach {suffix pre_layout} $layouts {
+            set gate {}
+            set side {}
+            set junction {}
+            foreach width $widths {
+                set tag [tag $model $length $width]
+                foreach kind {gate side inversion junction} {
+                    set key c_$kind${suffix}_$tag
+                    if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+                        fail "no capacitance $key of $model"
+                    }
+                    if {[dict get $values $key] <= 0} {
+                        fail "$key of $model is [dict get $values $key] F, not positive"
+                    }
                 }
-                if {[dict get $values $key] <= 0} {
-                    fail "$key of $model is [dict get $values $key] F, not positive"
+                set metres [expr {$width * 1e-6}]
+                lappend gate [list $metres [dict get $values c_gate${suffix}_$tag]]
+                lappend side [list $metres [dict get $values c_side${suffix}_$tag]]
+                lappend junction [list $metres [dict get $values c_junction${suffix}_$tag]]
+                if {$suffix eq "" && $length in $lengths} {
+                    lappend inversion [list [expr {$length * 1e-6}] [expr {[dict get $values c_inversion_$tag] / $metres}]]
                 }
             }
-            set metres [expr {$width * 1e-6}]
-            lappend gate [list $metres [dict get $values c_gate_$tag]]
-            lappend side [list $metres [dict get $values c_side_$tag]]
-            lappend junction [list $metres [dict get $values c_junction_$tag]]
-            lappend inversion [list [expr {$length * 1e-6}] [expr {[dict get $values c_inversion_$tag] / $metres}]]
+            dict set result $length c_gate$suffix [per_width $gate]
+            dict set result $length c_side$suffix [per_width $side]
+            dict set result $length c_drain$suffix [per_width $junction]
         }
-        dict set result $length c_gate [per_width $gate]
-        dict set result $length c_side [per_width $side]
-        dict set result $length c_drain [per_width $junction]
     }
     lassign [line $inversion] slope edge
     if {$slope <= 0} {
@@ -832,6 +867,7 @@ proc ::illtoc::fit::fit_corner {corner runs} {
         dict set result $model card $card
         dict set result $model oxide $oxide
         dict set result $model dt_dep $dt_dep
+        dict set result $model capacitance [dict remove $capacitance oxide edge dt_dep]
 
         # Every length at every temperature
         set fits [dict create]
@@ -877,10 +913,7 @@ proc ::illtoc::fit::fit_corner {corner runs} {
             set entry [dict create \
                 square [dict create vth [dict get $square vth] mu [mobility [dict get $square k] $length [oxide $card]]] \
                 short [dict remove $parameters tox epsrox] \
-                temperature $slopes \
-                c_gate [dict get $capacitance $length c_gate] \
-                c_side [dict get $capacitance $length c_side] \
-                c_drain [dict get $capacitance $length c_drain]]
+                temperature $slopes]
 
             # Errors over the region, width by width, at the reference
             # temperature, and of the temperature model at the others
@@ -935,6 +968,18 @@ proc ::illtoc::fit::check_corner {fit} {
     }
 }
 
+# Capacitance keys of each length: schematic devices, then extracted ones
+proc ::illtoc::fit::capacitance_keys {} {
+    variable layouts
+    set result {}
+    foreach {suffix pre_layout} $layouts {
+        foreach kind {gate side drain} {
+            lappend result c_$kind$suffix
+        }
+    }
+    return $result
+}
+
 # Keys of a fit file, each with whether it may be Inf
 proc ::illtoc::fit::keys {} {
     variable models
@@ -947,6 +992,11 @@ proc ::illtoc::fit::keys {} {
             lappend result $model.$name 0
         }
         lappend result $model.vsat_shared 1
+        foreach length [all_lengths] {
+            foreach name [capacitance_keys] {
+                lappend result $model.L$length.$name 0
+            }
+        }
         foreach length $lengths {
             set prefix $model.L$length
             lappend result $prefix.square.vth 0 $prefix.square.mu 0
@@ -955,7 +1005,6 @@ proc ::illtoc::fit::keys {} {
             }
             lappend result $prefix.short.vsat 1
             lappend result $prefix.temperature.vth_slope 0 $prefix.temperature.mu_exponent 0
-            lappend result $prefix.c_gate 0 $prefix.c_side 0 $prefix.c_drain 0
             foreach width [all_widths] {
                 foreach kind {square short} {
                     lappend result $prefix.error.W$width.$kind.rms 0 $prefix.error.W$width.$kind.max 0
@@ -985,6 +1034,11 @@ proc ::illtoc::fit::flatten {fit} {
         foreach name {oxide dt_dep theta vsat_shared} {
             dict set flat $model.$name [dict get $fit $model $name]
         }
+        foreach length [all_lengths] {
+            foreach name [capacitance_keys] {
+                dict set flat $model.L$length.$name [dict get $fit $model capacitance $length $name]
+            }
+        }
         foreach length $lengths {
             set entry [dict get $fit $model lengths $length]
             set prefix $model.L$length
@@ -993,9 +1047,6 @@ proc ::illtoc::fit::flatten {fit} {
                     dict set flat $prefix.$group.$name $value
                 }
             }
-            dict set flat $prefix.c_gate [dict get $entry c_gate]
-            dict set flat $prefix.c_side [dict get $entry c_side]
-            dict set flat $prefix.c_drain [dict get $entry c_drain]
             dict for {width kinds} [dict get $entry errors] {
                 dict for {kind error} $kinds {
                     dict set flat $prefix.error.W$width.$kind.rms [dict get $error rms]
@@ -1061,6 +1112,8 @@ proc ::illtoc::fit::read {path} {
             fail "$path line $number: $key is '$value', not a number"
         } elseif {[string match -nocase *inf* $value] && ![dict get $allowed $key]} {
             fail "$path line $number: $key is '$value', not a finite number"
+        } elseif {[regexp {(^|\.)(c_\w+|tox|toxov|epsrox|oxide|mu|mu0)$} $key] && $value <= 0} {
+            fail "$path line $number: $key is $value, not positive"
         }
         dict set values $key $value
     }
@@ -1074,6 +1127,13 @@ proc ::illtoc::fit::read {path} {
 
 # One value of a read fit
 proc ::illtoc::fit::value {fit model length name} {
+    if {$length ne ""} {
+        set found [lsearch -exact -real [all_lengths] $length]
+        if {$found < 0} {
+            fail "the fit holds no length $length um of $model"
+        }
+        set length [lindex [all_lengths] $found]
+    }
     set key [expr {$length eq "" ? "$model.$name" : "$model.L$length.$name"}]
     if {![dict exists $fit $key]} {
         fail "the fit holds no $key"
@@ -1211,19 +1271,31 @@ proc ::illtoc::fit::report {fits run} {
                 [expr {$vsat == Inf ? "none seen" : [format %.0f [expr {$vsat / 1e3}]]}]]
         }
         lappend lines ""
-        lappend lines "| Device | L (um) | square Vth (V) | square mu (cm2/Vs) | Vth (V) | dVth (V) | dW (um) | mu0 (cm2/Vs) | vsat (km/s) | theta (1/V) | Vth slope (mV/K) | mu exponent | C gate (fF/um) | C gate-drain (fF/um) | C drain (fF/um) |"
-        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        lappend lines "| Device | L (um) | square Vth (V) | square mu (cm2/Vs) | Vth (V) | dVth (V) | dW (um) | mu0 (cm2/Vs) | vsat (km/s) | theta (1/V) | Vth slope (mV/K) | mu exponent |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
         foreach model $models {
             foreach length $lengths {
                 set entry [dict get $fit $model lengths $length]
                 set short [dict get $entry short]
                 set vsat [dict get $short vsat]
-                lappend lines [format "| %s | %s | %.4f | %.1f | %.4f | %.4f | %.4f | %.1f | %s | %.4f | %.3f | %.3f | %.3f | %.3f | %.3f |" \
+                lappend lines [format "| %s | %s | %.4f | %.1f | %.4f | %.4f | %.4f | %.1f | %s | %.4f | %.3f | %.3f |" \
                     $model $length [dict get $entry square vth] [expr {[dict get $entry square mu] * 1e4}] \
                     [dict get $short vth] [dict get $short dvth] [dict get $short dw] [expr {[dict get $short mu0] * 1e4}] \
                     [expr {$vsat == Inf ? "Inf" : [format %.0f [expr {$vsat / 1e3}]]}] [dict get $short theta] \
-                    [expr {[dict get $entry temperature vth_slope] * 1e3}] [dict get $entry temperature mu_exponent] \
-                    [expr {[dict get $entry c_gate] * 1e9}] [expr {[dict get $entry c_side] * 1e9}] [expr {[dict get $entry c_drain] * 1e9}]]
+                    [expr {[dict get $entry temperature vth_slope] * 1e3}] [dict get $entry temperature mu_exponent]]
+            }
+        }
+        lappend lines ""
+        lappend lines "Capacitances per um of width at 27 C. The extracted columns are the same devices with pre_layout = 0, as every device of an extracted netlist carries, and the schematic ones have the kit's default pre_layout = 1, whose allowance for layout an extracted netlist holds in its own wiring. L 1 um is for capacitances only (bit 0's keepers)." ""
+        lappend lines "| Device | L (um) | C gate (fF/um) | C gate-drain (fF/um) | C drain (fF/um) | extracted C gate (fF/um) | extracted C gate-drain (fF/um) | extracted C drain (fF/um) |"
+        lappend lines "|---|---|---|---|---|---|---|---|"
+        foreach model $models {
+            foreach length [all_lengths] {
+                set row "| $model | $length"
+                foreach name [capacitance_keys] {
+                    append row [format " | %.3f" [expr {[dict get $fit $model capacitance $length $name] * 1e9}]]
+                }
+                lappend lines "$row |"
             }
         }
         lappend lines ""

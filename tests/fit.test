@@ -97,12 +97,15 @@ proc whole_fit {} {
         dict set fit $model dt_dep 5e-10
         dict set fit $model theta 0.01
         dict set fit $model vsat_shared Inf
+        foreach length [::illtoc::fit::all_lengths] {
+            dict set fit $model capacitance $length [dict create c_gate 1.6e-9 c_side 7.7e-10 c_drain 3.3e-10 \
+                c_gate_layout 1.2e-9 c_side_layout 5.8e-10 c_drain_layout 3.3e-10]
+        }
         foreach length $::illtoc::fit::lengths {
             set entry [dict create \
                 square [dict create vth 0.4 mu 0.012] \
                 short [dict create vth 0.44 dvth 0.06 dw 0.2 mu0 0.015 vsat 9e5 theta 0.01 dt_dep 5e-10] \
-                temperature [dict create vth_slope -8e-4 mu_exponent 1.2] \
-                c_gate 1.6e-9 c_side 7.7e-10 c_drain 3.3e-10]
+                temperature [dict create vth_slope -8e-4 mu_exponent 1.2]]
             foreach width [::illtoc::fit::all_widths] {
                 foreach kind {square short} {
                     dict set entry errors $width $kind [dict create rms 0.02 max -0.1 points 100]
@@ -272,8 +275,19 @@ test fit-file-round {a written fit file reads back} -body {
     set path [write [file join $scratch tt.tcl] [::illtoc::fit::file_text [whole_fit] "a test run"]]
     set fit [::illtoc::fit::read $path]
     list [::illtoc::fit::value $fit sg13_lv_pmos 0.5 c_gate] [::illtoc::fit::value $fit sg13_lv_nmos "" vsat_shared] \
-        [::illtoc::fit::value $fit sg13_lv_nmos 0.13 short.vsat]
-} -result {1.6e-09 Inf 900000}
+        [::illtoc::fit::value $fit sg13_lv_nmos 0.13 short.vsat] [::illtoc::fit::value $fit sg13_lv_nmos 1.0 c_side_layout]
+} -result {1.6e-09 Inf 900000 5.8e-10}
+
+test fit-file-length {a length the fit does not hold is refused} -body {
+    set fit [::illtoc::fit::read [file join $scratch tt.tcl]]
+    refusal {::illtoc::fit::value $fit sg13_lv_nmos 4 c_gate}
+} -result {1 {fit: the fit holds no length 4 um of sg13_lv_nmos}}
+
+test fit-file-negative {a capacitance at zero or below fails} -body {
+    set text [::illtoc::fit::file_text [whole_fit] "a test run"]
+    regsub -line {^(sg13_lv_pmos\.L1\.c_drain_layout) .*$} $text {\1 -3.3e-10} text
+    refusal {::illtoc::fit::read [write [file join $scratch negative.tcl] $text]}
+} -match glob -result {1 {*sg13_lv_pmos.L1.c_drain_layout is -3.3e-10, not positive}}
 
 test fit-file-missing-key {a fit file without one parameter fails} -body {
     set text [::illtoc::fit::file_text [whole_fit] "a test run"]
