@@ -531,11 +531,28 @@ proc ::illtoc::fit::errors {points current fitted} {
 }
 
 proc ::illtoc::fit::short_objective {points vth dvth dw} {
+    variable vdd
     set fitted [short_inner $points $vth $dvth $dw]
     if {$fitted eq "" || [dict get $fitted b] <= 0} {
         return 1e3
     }
-    return [dict get [errors $points [namespace current]::short_current $fitted] rms]
+
+    # rms of short_current over the points, written out because the
+    # simplex calls this a few hundred times a fit
+    set b [dict get $fitted b]
+    set a [dict get $fitted a]
+    set sum 0.0
+    foreach point $points {
+        lassign $point width vgs vds id
+        set overdrive [expr {$vgs - $vth + $dvth * $vds / $vdd}]
+        if {$overdrive <= 0} {
+            set sum [expr {$sum + 1.0}]
+            continue
+        }
+        set error [expr {($width - $dw) * $b * $overdrive * $overdrive / (1 + $a * $overdrive) / $id - 1}]
+        set sum [expr {$sum + $error * $error}]
+    }
+    return [expr {sqrt($sum / [llength $points])}]
 }
 
 # Short-channel fit: a simplex over Vth, dVth and dW, each step solving b
