@@ -44,9 +44,10 @@ let to = 9.2e-9
 let least = 3
 let least_span = 3e-9
 
-* simulate
+* Simulate at a 10 ps step. Near 1 GHz it reads within 0.1 % of 5 ps at the
+* slowest and the fastest mismatch samples (doc/ci_time.md).
 let reached = 0
-tran 5p $&to 0 5p
+tran 10p $&to 0 10p
 let reached = time[length(time) - 1] ge to * 0.999
 
 * find the rising crossings of R0 through VDD/2 inside the window

@@ -21,6 +21,12 @@ let least_span = 3e-9
 let v_high = 1.2
 let v_low = 0.3
 
+* The level at 1.2 V keeps a 5 ps step, because the ring runs at up to
+* 3.3 GHz there and a 10 ps step reads it too slow at ff. The level at 0.3 V
+* and the search, which ends near 1 GHz, take 10 ps (doc/ci_time.md).
+let high_step = 5e-12
+let level_step = 10e-12
+
 * The search ends after five search transients, or sooner at the first
 * level within 0.2 % of 1 GHz, and the level nearest 1 GHz is kept
 let target = 1
@@ -41,6 +47,7 @@ let k = 0
 let v = v_high
 let from = 0
 let to = 0
+let max_step = high_step
 let f_est = 0
 let ran = 0
 let high_ran = 0
@@ -122,18 +129,21 @@ while k lt levels
     let v = pick1 * (x0 + u1) + pick2 * (x0 + u2) + use_straight * straight + use_middle * (v_a + v_b) / 2
   end
   let from = gate_at + high_settle
+  let max_step = high_step
   if k eq 1
     let from = gate_at + low_settle
+    let max_step = level_step
   end
   if k ge 2
     let from = gate_at + search_settle
+    let max_step = level_step
   end
   let to = from + window
 
   * run the level
   alterparam vlevel = $&v
   reset
-  tran 5p $&to 0 5p
+  tran $&max_step $&to 0 $&max_step
   let reached = time[length(time) - 1] ge to * 0.999
 
   * find the rising crossings of R0 through VDD/2 inside the window
