@@ -53,12 +53,12 @@ let counted = 0
 
 * Run the trimmed level long enough for 32 whole periods after the search's
 * settling time, so the counter goes once round all its 32 codes and every
-* bit toggles a whole number of times. Near 1 GHz it takes the search's step.
+* bit toggles a whole number of times
 let run_to = gate_at + search_settle + (periods + 3) * 1.05e-9
 if trimmed
   alterparam vlevel = $&v_trim
   reset
-  tran $&level_step $&run_to 0 $&level_step
+  tran 5p $&run_to 0 5p
   let run_reached = time[length(time) - 1] ge run_to * 0.999
 
   * find the rising crossings of R0 through VDD/2 after the settling time

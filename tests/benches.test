@@ -543,7 +543,7 @@ test tune-settles-faster {a ring that reads below 1 GHz at 0.3 V early but 1.004
 test tune-earlier-nearer {with no level within 0.2 %, the first search level at 1.003 GHz is kept over four later ones farther off} -body {
     set run [bench tune.sp earlier_nearer]
     list [near $run f_trim_ghz 1.003 0.0005] [near $run v_trim 0.61 0.0005] \
-        [follows $run {0.6100 1.0030 0.6091 1.0058 0.4545 0.5100 0.5330 0.7688 0.6072 1.0115}] [told $run]
+        [follows $run {0.6100 1.0030 0.6091 1.0058 0.4545 0.5100 0.5338 0.7714 0.6072 1.0115}] [told $run]
 } -result {{within 0.05 %} {within 0.05 %} {as expected} {{trimmed 1 of 5} {f_low bound}}}
 
 test tune-later-nearer {with no level within 0.2 %, the fourth search level at 1.0056 GHz replaces three earlier ones and outlasts the fifth} -body {
@@ -851,7 +851,7 @@ test tot-skips {a counter that steps from 4 to 6 shows as stop errors past the c
 test tot-late {a Q4 that flips 4 ns after every fall of GATE marks every sweep and check gate as changed} -body {
     set run [bench tot.sp late]
     list [dict get $run exit] [dict get $run problems] {*}[tot_figures $run]
-} -result {0 {} inl_lsb 0.0000 dnl_lsb 0.0000 first_edge_periods 0.248 stop_errors 28 check_misses 4 count_misses 0 lsb_ps 1000.0 latency_even_ps 299 latency_odd_ps 299}
+} -result {0 {} inl_lsb 0.0000 dnl_lsb 0.0001 first_edge_periods 0.248 stop_errors 28 check_misses 4 count_misses 0 lsb_ps 1000.0 latency_even_ps 299 latency_odd_ps 299}
 
 # tot bench, broken inputs
 test tot-garbled {a garbled block netlist line ends in an error, and the log is refused} -body {

@@ -1,4 +1,4 @@
-* ring_timebase stand-in: R0 runs at 3.3 GHz per volt above VCTRL 0.3 V up to 0.99 GHz at 0.6 V, then jumps to 1.003 GHz plus 3 GHz per volt away from 0.61 V, so no level comes within 0.2 % of 1 GHz; tune.sp must keep the first search level, 1.003 GHz at 0.61 V, over the four after it at 0.6091, 0.4545, 0.5330 and 0.6072 V
+* ring_timebase stand-in: R0 runs at 3.3 GHz per volt above VCTRL 0.3 V up to 0.99 GHz at 0.6 V, then jumps to 1.003 GHz plus 3 GHz per volt away from 0.61 V, so no level comes within 0.2 % of 1 GHz; tune.sp must keep the first search level, 1.003 GHz at 0.61 V, over the four after it at 0.6091, 0.4545, 0.5338 and 0.6072 V
 .subckt ring_timebase VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4
 bphase VSS PHASE i = v(GATE) > 0.6 ? 1e-3 * (v(VCTRL) < 0.6 ? 3.3 * (v(VCTRL) - 0.3) : 1.003 + 3 * abs(v(VCTRL) - 0.61)) : 0
 cphase PHASE VSS 1p
