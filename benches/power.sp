@@ -49,6 +49,9 @@ let run_from = 0
 let run_reached = 0
 let run_edges = 0
 let counted = 0
+
+* run the trim's 0.3 V level and search at a 10 ps step
+set trim_step = 10e-12
 .include trim.inc
 
 * Run the trimmed level long enough for 32 whole periods after the search's

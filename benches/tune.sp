@@ -38,6 +38,9 @@ xload4 LOAD4 Q4 VDD VSS sg13g2_inv_1
 
 .control
 set num_threads=1
+
+* run the 0.3 V level and the search at a 10 ps step
+set trim_step = 10e-12
 .include trim.inc
 
 * report the ends of the range

@@ -851,7 +851,7 @@ test tot-skips {a counter that steps from 4 to 6 shows as stop errors past the c
 test tot-late {a Q4 that flips 4 ns after every fall of GATE marks every sweep and check gate as changed} -body {
     set run [bench tot.sp late]
     list [dict get $run exit] [dict get $run problems] {*}[tot_figures $run]
-} -result {0 {} inl_lsb 0.0000 dnl_lsb 0.0001 first_edge_periods 0.248 stop_errors 28 check_misses 4 count_misses 0 lsb_ps 1000.0 latency_even_ps 299 latency_odd_ps 299}
+} -result {0 {} inl_lsb 0.0000 dnl_lsb 0.0000 first_edge_periods 0.248 stop_errors 28 check_misses 4 count_misses 0 lsb_ps 1000.0 latency_even_ps 299 latency_odd_ps 299}
 
 # tot bench, broken inputs
 test tot-garbled {a garbled block netlist line ends in an error, and the log is refused} -body {
