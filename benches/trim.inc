@@ -22,10 +22,11 @@ let v_high = 1.2
 let v_low = 0.3
 
 * The level at 1.2 V keeps a 5 ps step, because the ring runs at up to
-* 3.3 GHz there and a 10 ps step reads it too slow at ff. The level at 0.3 V
-* and the search take the deck's trim_step, or 5 ps where the deck sets none.
-* tot.sp sets none: at ss a 10 ps search lands about 0.1 mV higher, and its
-* check transient then stops on a time step too small (doc/ci_time.md).
+* 3.1 GHz there at ff, and a 10 ps step reads it 0.24 % slow. The level at
+* 0.3 V and the search take the deck's trim_step, or 5 ps where the deck
+* sets none. tot.sp sets none: at ss a 10 ps search lands about 0.1 mV
+* higher, and its check transient then stops on a time step too small
+* (doc/ci_time.md).
 let high_step = 5e-12
 let level_step = 5e-12
 if $?trim_step

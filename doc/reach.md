@@ -12,6 +12,8 @@ Each level is one transient from its own operating point. The ring is parked at 
 | 1 | 0.3 V | 3.2 to 8.2 ns | `f_low_ghz`, row reach_low (at most 1 GHz) |
 | 2 to 6 | the search | 12.2 to 17.2 ns | `f_trim_ghz`, row reach_trim (0.995 to 1.005 GHz), and `v_trim` |
 
+The level at 1.2 V, where the ring runs above 3 GHz at ff, has a maximum step of 5 ps, and the other levels have 10 ps (`doc/ci_time.md`). The tot testbench runs every level of its trim at 5 ps.
+
 At 0.3 V the ring is stalled or nearly so at every point. With k crossings in the window, its period is longer than 5 ns / (k + 1), so `f_low_ghz` is then the upper bound (k + 1) / 5 ns, and the log says that it is a bound. An upper bound is a safe figure for a row with a maximum.
 
 The search runs only when 1 GHz lies between the frequencies at 0.3 V and 1.2 V. Otherwise it prints no `f_trim_ghz`, so the row fails instead of taking the nearest end of the range. It takes at most five transients:

@@ -71,7 +71,7 @@ The extracted block runs 2.2 % faster than the study's ring at the same VCTRL. T
 
 ## freq testbench
 
-`benches/freq.sp` gives the frequency at the record's Vctrl for the stretch row mismatch_spread, which runs it on 40 fixed-seed mismatch samples at tt. The testbench resets the counter, raises GATE at 0.2 ns and counts rising crossings of R0 through VDD/2 from 3.2 to 9.2 ns. In a scratch run of the extracted block on commit a48b1b9, its period was within 0.1 % of its final value from the third edge on (2.83 ns), where the schematic block still settles for about 10 ns. The figure `f_ghz` is the number of whole periods between the first and last crossing over the time between them. The window is 6 ns long, so its whole periods cover at least 3 ns down to 0.67 GHz.
+`benches/freq.sp` gives the frequency at the record's Vctrl for the stretch row mismatch_spread, which runs it on 40 fixed-seed mismatch samples at tt. The testbench resets the counter, raises GATE at 0.2 ns and counts rising crossings of R0 through VDD/2 from 3.2 to 9.2 ns. In a scratch run of the extracted block on commit a48b1b9, its period was within 0.1 % of its final value from the third edge on (2.83 ns), where the schematic block still settles for about 10 ns. The figure `f_ghz` is the number of whole periods between the first and last crossing over the time between them. The window is 6 ns long, so its whole periods cover at least 3 ns down to 0.67 GHz. The transient runs at a maximum step of 10 ps, which reads within 0.04 % of 5 ps on the slowest and the fastest mismatch sample (`doc/ci_time.md`).
 
 | Result | What the testbench prints |
 |---|---|
