@@ -5,39 +5,23 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root illtoc]
 package require illtoc::record
 package require illtoc::ngspice
+package require illtoc::fit
 source [file join $root study measure.tcl]
 source [file join $root study load.tcl]
 
 namespace eval ::study::current {
     variable folder build/study/current
-    variable kit_models libs.tech/ngspice/models/sg13g2_moslv_parm.lib
     variable kit_liberty libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-    # Permittivity of vacuum as PSP103 takes it (F/m)
-    variable vacuum 8.8541878176e-12
+    # Fit of the hand count's corner, from 'illtoc fit build/fit REPORT'
+    variable fit_file build/fit/tt.tcl
+    variable corner tt
 
-    # Parameters of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp in the kit's
-    # sg13g2_moslv_parm.lib, at mos_tt (every corner factor 1) and with
-    # pre_layout=0, which every extracted device carries: lengths in m, cfrw
-    # in F per um of width, cjorbot in F/m2, cjorsti and cjorgat in F/m,
-    # built-in voltages in V. The junction values are the model's at its
-    # reference of 21 C.
-    variable models {
-        sg13_lv_nmos {
-            toxo 2.2404e-9 toxovo 2.2404e-9 epsroxo 3.9 lvaro 0 lvarl 0
-            lap 2.9423e-8 wot -1e-8 dlq -3.3721e-8 dwq -1e-8 lov 2.0423e-8 cfrw 2e-16
-            cjorbot 9.7636e-4 vbirbot 0.70829 pbot 0.31309
-            cjorsti 2.5279e-11 vbirsti 0.79368 psti 0.27362
-            cjorgat 3e-11 vbirgat 2.0 pgat 0.5424
-        }
-        sg13_lv_pmos {
-            toxo 1.9704e-9 toxovo 1.9704e-9 epsroxo 3.9 lvaro 9.695e-8 lvarl -0.03438
-            lap 2.5254e-8 wot 1.5e-8 dlq -1.25922e-7 dwq 1.5e-8 lov 1.6404e-8 cfrw 1e-16
-            cjorbot 8.6306e-4 vbirbot 0.7686 pbot 0.3618
-            cjorsti 3.1915e-11 vbirsti 1.7036 psti 0.2548
-            cjorgat 2.7474e-11 vbirgat 1.399 pgat 0.6475
-        }
-    }
+    # The fit's devices have the kit's default end diffusion, this long (m)
+    variable fit_diffusion 0.34e-6
+
+    # Nodes of bit 0 counted at f/2
+    variable bit0_nodes {xbit0_x xbit0_y xbit0_s xbit0_x_stack xbit0_y_stack xbit0_s_stack1 q0 q0_b}
 
     # Bands of bench over hand that count as agreement
     variable bands {
@@ -111,138 +95,96 @@ proc ::study::current::wiring {netlist} {
     return $joined
 }
 
-# Check the constants against the kit's model file, taking its expressions
-# at pre_layout=0, one finger and every corner factor 1
-proc ::study::current::check_models {path} {
-    variable models
-    if {![file readable $path]} {
-        return -code error "no model file $path"
+# Read the fit of the hand count's corner, and check it was run at the
+# record's supply
+proc ::study::current::read_fit {path volts} {
+    variable corner
+    if {![file exists $path]} {
+        return -code error "no fit file $path; build it with 'tclsh bin/illtoc fit [file dirname $path] [file dirname $path]/report.md'"
     }
+    set fit [::illtoc::fit::read $path]
+    if {[dict get $fit corner] ne $corner} {
+        return -code error "fit file $path is at mos_[dict get $fit corner], the hand count is at mos_$corner"
+    }
+    if {abs([dict get $fit vdd] - $volts) > 1e-6} {
+        return -code error "fit file $path takes VDD [dict get $fit vdd] V, the record $volts V"
+    }
+    return $fit
+}
+
+# Run that wrote a fit file, from its header
+proc ::study::current::fit_origin {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    foreach {name kit_name} {sg13_lv_nmos sg13g2_lv_nmos_psp sg13_lv_pmos sg13g2_lv_pmos_psp} {
-        if {![regexp -indices "\\.model\\s+$kit_name\\s" $text found]} {
-            return -code error "no model $kit_name in $path"
-        }
-        set start [lindex $found 1]
-        set end [string length $text]
-        if {[regexp -start $start -indices {\.model\s} $text following]} {
-            set end [lindex $following 0]
-        }
-        set block [string range $text $start $end]
-        dict for {key value} [dict get $models $name] {
-            if {![regexp "\[\\s+\]$key\\s*=\\s*('\[^'\]*'|\\S+)" $block -> raw]} {
-                return -code error "model $kit_name in $path has no $key"
+    if {[regexp -line {^# Written by (.*?)\.? Do not edit\.$} $text -> origin]} {
+        return $origin
+    }
+    return "an unnamed run"
+}
+
+# Capacitance per width of a device at its length in the fit (F/m). A
+# length the fit does not hold stops the count.
+proc ::study::current::per_width {fit device name} {
+    set model [dict get $device model]
+    set length [dict get $device l]
+    set held {}
+    foreach key [dict keys $fit $model.L*.$name] {
+        set text [string range $key [string length $model.L] end-[string length .$name]]
+        lappend held $text
+        if {[string is double -strict $text] && abs($text * 1e-6 - $length) <= 1e-6 * $length} {
+            set value [::illtoc::fit::value $fit $model $text $name]
+            if {$value <= 0} {
+                return -code error "the fit gives $model.L$text.$name as $value, not a positive capacitance"
             }
-            set expression [string trim $raw ']
-            regsub -all {\msg13g2_lv_[np]mos_\w+} $expression 1.0 expression
-            regsub -all {\mpre_layout\M} $expression 0 expression
-            regsub -all {\mng\M} $expression 1 expression
-            if {[catch {expr $expression} kit_value]} {
-                return -code error "model $kit_name in $path gives $key as '$raw', which does not read"
-            }
-            if {abs($kit_value - $value) > 1e-6 * abs($value)} {
-                return -code error "model $kit_name in $path gives $key $kit_value, the hand count takes $value"
-            }
+            return $value
         }
     }
-}
-
-proc ::study::current::model {name} {
-    variable models
-    if {![dict exists $models $name]} {
-        return -code error "no constants for device model $name"
+    if {[llength $held] == 0} {
+        return -code error "the fit holds no $name of $model"
     }
-    return [dict get $models $name]
-}
-
-# Effective widths and lengths of one finger as PSP103 takes them (m)
-proc ::study::current::geometry {name width length} {
-    set constants [model $name]
-    dict with constants {}
-    set stretch [expr {$lvaro * (1.0 + $lvarl * 1e-6 / $length)}]
-    return [dict create \
-        we [expr {$width - 2 * $wot}] \
-        we_cv [expr {$width - 2 * $wot + $dwq}] \
-        w_cv [expr {$width + $dwq}] \
-        le_cv [expr {max($length + $stretch - 2 * $lap + $dlq, 1e-9)}]]
-}
-
-proc ::study::current::oxide {name} {
-    variable vacuum
-    set constants [model $name]
-    dict with constants {}
-    return [expr {$epsroxo * $vacuum / $toxo}]
-}
-
-# Gate to channel capacitance, the oxide over the effective area (F)
-proc ::study::current::gate_area {name width length} {
-    set shape [geometry $name $width $length]
-    return [expr {[oxide $name] * [dict get $shape we_cv] * [dict get $shape le_cv]}]
-}
-
-# Overlap and outer fringe of one side of a gate (F)
-proc ::study::current::gate_side {name width length} {
-    variable vacuum
-    set constants [model $name]
-    dict with constants {}
-    set shape [geometry $name $width $length]
-    return [expr {$epsroxo * $vacuum / $toxovo * [dict get $shape we_cv] * $lov
-        + $cfrw * [dict get $shape w_cv] / 1e-6}]
-}
-
-# Mean of (1 + v / built_in)^-grading over a reverse bias of 0 to volts,
-# which scales a zero-bias junction capacitance to a full swing
-proc ::study::current::swing_factor {built_in grading volts} {
-    return [expr {$built_in / ((1 - $grading) * $volts) * (pow(1 + $volts / $built_in, 1 - $grading) - 1)}]
-}
-
-# Junction of one diffusion swinging from 0 to volts: bottom, the STI
-# edge (perimeter less the gate edge) and the gate edge (F)
-proc ::study::current::junction {name width length area perimeter volts} {
-    set constants [model $name]
-    dict with constants {}
-    set edge [dict get [geometry $name $width $length] we]
-    return [expr {$area * $cjorbot * [swing_factor $vbirbot $pbot $volts]
-        + max($perimeter - $edge, 0) * $cjorsti * [swing_factor $vbirsti $psti $volts]
-        + $edge * $cjorgat * [swing_factor $vbirgat $pgat $volts]}]
+    return -code error "device [dict get $device instance] ($model, [format %.4g [expr {[dict get $device w] * 1e6}]] by [format %.4g [expr {$length * 1e6}]] um) has a length the fit does not hold (L [join [lsort -real $held] {, }] um)"
 }
 
 # Capacitances that one device puts on a net, as {part value}, where part
-# is {gate MODEL W L SIDES} or {diffusion MODEL W L AREA PERIMETER SIDE}. A
-# gate on the net brings its area and the overlap and fringe of each side
-# on another net; a diffusion on the net brings its junction and, when the
-# gate is on another net, that side's overlap and fringe. With receivers
-# set, the diffusions are left out, for a net whose driver's own share is
-# in its Liberty energy.
-proc ::study::current::contributions {device name volts receivers} {
+# is {gate MODEL W L} or {diffusion MODEL W L AREA PERIMETER SIDE SCALE}.
+# A gate on the net brings the fit's whole gate capacitance. A diffusion on
+# the net brings the fit's drain junction scaled by its area against the
+# fit device's end diffusion, and when the gate is on another net, the
+# fit's gate to drain share. With receivers set, the diffusions are left
+# out, for a net whose driver's own share is in its Liberty energy.
+proc ::study::current::contributions {device name fit receivers} {
+    variable fit_diffusion
     dict with device {}
     set result {}
     if {$g eq $name} {
-        set sides [llength [lsearch -all -not -exact [list $d $s] $name]]
-        lappend result [list gate $model $w $l $sides] \
-            [expr {[gate_area $model $w $l] + $sides * [gate_side $model $w $l]}]
+        lappend result [list gate $model $w $l] [expr {[per_width $fit $device c_gate] * $w}]
     }
     if {!$receivers} {
         foreach side [list $d $s] area [list $ad $as] perimeter [list $pd $ps] {
             if {$side ne $name} continue
+
+            # The kit draws its own default diffusion when AS is zero
+            set scale [expr {$as > 0 ? $area / ($w * $fit_diffusion) : 1.0}]
             set with_side [expr {$g ne $name}]
-            lappend result [list diffusion $model $w $l $area $perimeter $with_side] \
-                [expr {[junction $model $w $l $area $perimeter $volts] + $with_side * [gate_side $model $w $l]}]
+            set value [expr {[per_width $fit $device c_drain] * $w * $scale}]
+            if {$with_side} {
+                set value [expr {$value + [per_width $fit $device c_side] * $w}]
+            }
+            lappend result [list diffusion $model $w $l $area $perimeter $with_side $scale] $value
         }
     }
     return $result
 }
 
 # Device capacitance on one net (F), as gates and diffusions
-proc ::study::current::device_load {devices name volts {receivers 0}} {
+proc ::study::current::device_load {devices name fit {receivers 0}} {
     set name [string tolower $name]
     set gates 0.0
     set diffusions 0.0
     set count 0
     foreach device $devices {
-        set found [contributions $device $name $volts $receivers]
+        set found [contributions $device $name $fit $receivers]
         foreach {part value} $found {
             if {[lindex $part 0] eq "gate"} {
                 set gates [expr {$gates + $value}]
@@ -271,11 +213,11 @@ proc ::study::current::part_order {a b} {
 
 # Device capacitance on one net, with like parts joined: a dict from part
 # to {count value of one}
-proc ::study::current::parts {devices name volts {receivers 0}} {
+proc ::study::current::parts {devices name fit {receivers 0}} {
     set name [string tolower $name]
     set joined [dict create]
     foreach device $devices {
-        foreach {part value} [contributions $device $name $volts $receivers] {
+        foreach {part value} [contributions $device $name $fit $receivers] {
             set count 0
             if {[dict exists $joined $part]} {
                 set count [lindex [dict get $joined $part] 0]
@@ -287,15 +229,51 @@ proc ::study::current::parts {devices name volts {receivers 0}} {
 }
 
 # Wiring and devices of one net (F)
-proc ::study::current::node {wiring devices name volts {receivers 0}} {
+proc ::study::current::node {wiring devices name fit {receivers 0}} {
     set key [string tolower $name]
     if {![dict exists $wiring $key]} {
         return -code error "no net $name in the extracted netlist"
     }
-    set load [device_load $devices $key $volts $receivers]
+    set load [device_load $devices $key $fit $receivers]
     dict set load wiring [dict get $wiring $key]
     dict set load total [expr {[dict get $load wiring] + [dict get $load gates] + [dict get $load diffusions]}]
     return $load
+}
+
+# Nets of the count, each with its receivers flag
+proc ::study::current::counted_nets {stages} {
+    variable bit0_nodes
+    set nets {}
+    for {set k 0} {$k < $stages} {incr k} {
+        lappend nets r$k 0
+    }
+    lappend nets tap_b 1 ck 1
+    foreach name $bit0_nodes {
+        lappend nets $name 0
+    }
+    for {set bit 1} {$bit <= 4} {incr bit} {
+        lappend nets q$bit 1 q${bit}_b 1
+    }
+    return $nets
+}
+
+# Check that the fit holds every device the count takes, and name each
+# one it does not
+proc ::study::current::check_lengths {devices fit nets} {
+    set missing {}
+    foreach {name receivers} $nets {
+        foreach device $devices {
+            if {[catch {contributions $device $name $fit $receivers} message]} {
+                set line "$message, on net $name"
+                if {$line ni $missing} {
+                    lappend missing $line
+                }
+            }
+        }
+    }
+    if {[llength $missing] > 0} {
+        return -code error "the count stops, because the fit cannot give every device on a counted net:\n  [join $missing "\n  "]"
+    }
 }
 
 # Width of the devices of a type gated by one net with a diffusion on
@@ -804,13 +782,19 @@ proc ::study::current::microamps {value} {
     return [format %.2f [expr {$value * 1e6}]]
 }
 
-proc ::study::current::main {} {
+proc ::study::current::main {{fit_path ""}} {
     variable folder
+    variable fit_file
     set ::env(PDK) ihp-sg13g2
     if {![info exists ::env(PDK_ROOT)]} {
         set ::env(PDK_ROOT) /opt/pdk
     }
+    if {$fit_path eq ""} {
+        set fit_path $fit_file
+    }
     set record [::illtoc::record::read sizing/ring_timebase.tcl]
+    set fit [read_fit $fit_path [dict get $record inputs vdd]]
+    say "device capacitances from $fit_path, written by [fit_origin $fit_path]"
     file delete -force $folder
     file mkdir $folder
     set run [::study::run_name study/current.tcl sizing benches signoff]
@@ -822,6 +806,10 @@ proc ::study::current::main {} {
         return -code error "signoff extract failed ($message), see $folder/extract.log"
     }
     set netlist $folder/extracted/ring_timebase.spice
+
+    # Check the fit covers the counted devices before the long runs
+    check_lengths [devices $netlist] $fit [counted_nets [dict get $record N]]
+    say "the fit holds every device on a counted net"
 
     # Run the power bench
     say "running the power bench at tt, about 3 minutes"
@@ -840,16 +828,16 @@ proc ::study::current::main {} {
     say "bias branch: [dict get $op bias_ua] uA, VBP [dict get $op vbp] V"
     say "running one sg13g2_dfrbp_1 toggling alone"
     set flop_run [::illtoc::ngspice::run $folder/flop [flop_deck] -expect [flop_names]]
-    return [report $run $record $netlist $bench_log $bench $op $flop_run]
+    return [report $run $record $fit $fit_path $netlist $bench_log $bench $op $flop_run]
 }
 
 # Hand count from the runs, written to study/results/current.md. Returns
 # the count of comparisons outside their band.
-proc ::study::current::report {run record netlist bench_log bench op flop_run} {
+proc ::study::current::report {run record fit fit_path netlist bench_log bench op flop_run} {
     variable folder
-    variable kit_models
     variable kit_liberty
     variable bands
+    variable bit0_nodes
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
     set stages [dict get $record N]
     set volts [dict get $record inputs vdd]
@@ -877,7 +865,7 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
     set ring_nodes [dict create]
     set switched_capacitance 0.0
     for {set k 0} {$k < $stages} {incr k} {
-        set load [node $wiring $devices r$k $volts]
+        set load [node $wiring $devices r$k $fit]
         dict set ring_nodes R$k $load
         set switched_capacitance [expr {$switched_capacitance + [dict get $load total]}]
     }
@@ -889,14 +877,13 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
         set next r[expr {($k + 1) % $stages}]
         foreach device $devices {
             if {[dict get $device g] eq "r$k" && $next in [list [dict get $device d] [dict get $device s]]} {
-                set miller [expr {$miller + [gate_side [dict get $device model] [dict get $device w] [dict get $device l]]}]
+                set miller [expr {$miller + [per_width $fit $device c_side] * [dict get $device w]}]
             }
         }
     }
     say "ring: [femtofarads $switched_capacitance] fF switched, hand [microamps $ring_hand] uA"
 
     # Read the kit cells
-    check_models [file join $kit $kit_models]
     set liberty [file join $kit $kit_liberty]
     liberty_units $liberty
     set inv1 [liberty_cell $liberty sg13g2_inv_1]
@@ -907,8 +894,8 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
     # Count the tap buffer, inv_1 from R0 to TAP_B and inv_2 to CK
     set rest_items {}
     set slew_r0 [expr {[ring_slew $stages $hz] * 1e9}]
-    set tap_b [node $wiring $devices tap_b $volts 1]
-    set ck [node $wiring $devices ck $volts 1]
+    set tap_b [node $wiring $devices tap_b $fit 1]
+    set ck [node $wiring $devices ck $fit 1]
     set net_rows [list [list TAP_B $hz $tap_b 0.0] [list CK $hz $ck 0.0]]
     set load_tap_b [expr {[dict get $tap_b total] * 1e12}]
     set load_ck [expr {[dict get $ck total] * 1e12}]
@@ -932,10 +919,9 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
     }
 
     # Count the nodes of bit 0 at f/2
-    set bit0_nodes {xbit0_x xbit0_y xbit0_s xbit0_x_stack xbit0_y_stack xbit0_s_stack1 q0 q0_b}
     set bit0_total 0.0
     foreach name $bit0_nodes {
-        set load [node $wiring $devices $name $volts]
+        set load [node $wiring $devices $name $fit]
         set pins [expr {$name eq "q0" ? $bench_pin : 0.0}]
         dict set load total [expr {[dict get $load total] + $pins}]
         lappend net_rows [list [string toupper [regsub {^xbit0_} $name {}]] [expr {$hz / 2}] $load $pins]
@@ -951,13 +937,13 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
         expr {([::study::current::lookup [::study::current::timing $cell Y rise_transition A] 0.1 $load]
             + [::study::current::lookup [::study::current::timing $cell Y fall_transition A] 0.1 $load]) / 2}
     }]
-    set clock_slew [apply $inverter_slew $inv1 [expr {[dict get [node $wiring $devices q0_b $volts] total] * 1e12}]]
+    set clock_slew [apply $inverter_slew $inv1 [expr {[dict get [node $wiring $devices q0_b $fit] total] * 1e12}]]
     set flop_items {}
     for {set bit 1} {$bit <= 4} {incr bit} {
         set clock_rate [expr {$hz / (2 ** $bit)}]
         set output_rate [expr {$clock_rate / 2}]
-        set q [node $wiring $devices Q$bit $volts 1]
-        set qn [node $wiring $devices q${bit}_b $volts 1]
+        set q [node $wiring $devices Q$bit $fit 1]
+        set qn [node $wiring $devices q${bit}_b $fit 1]
         set load_q [expr {([dict get $q total] + $bench_pin) * 1e12}]
         set load_qn [expr {[dict get $qn total] * 1e12}]
         dict set q total [expr {[dict get $q total] + $bench_pin}]
@@ -1035,7 +1021,7 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
 
     # Estimate the bench supply
     set vbench_hand 0.0
-    set q_slews [list [apply $inverter_slew $inv1 [expr {([dict get [node $wiring $devices q0 $volts] total] + $bench_pin) * 1e12}]]]
+    set q_slews [list [apply $inverter_slew $inv1 [expr {([dict get [node $wiring $devices q0 $fit] total] + $bench_pin) * 1e12}]]]
     foreach item $flop_items {
         lappend q_slews [expr {([lookup [timing $flop Q rise_transition CLK] [dict get $item slew] [dict get $item load_q]]
             + [lookup [timing $flop Q fall_transition CLK] [dict get $item slew] [dict get $item load_q]]) / 2}]
@@ -1122,52 +1108,33 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
         lappend lines "Outside its band: [join [lmap key $failed {dict get $rows $key label}] {, }]."
     }
 
-    # Tabulate the constants
-    lappend lines "" "## Constants" ""
-    lappend lines "The device constants are those of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp in \$PDK_ROOT/ihp-sg13g2/$kit_models (PSP 103.6) at mos_tt, with pre_layout=0 as every extracted device carries, and the script checks each against that file on every run. Each extracted device is one finger, and its sizes are the netlist's."
+    # Tabulate the device capacitances
+    lappend lines "" "## Device capacitances" ""
+    lappend lines "The device capacitances are the fit's per width, from $fit_path, which [fit_origin $fit_path] wrote from ngspice AC runs of the kit's devices at mos_[dict get $fit corner] and [dict get $fit reference_temp] C. Each extracted device is one finger, and its sizes are the netlist's."
     lappend lines ""
-    lappend lines "- Effective gate, as PSP103_module.include computes it: WEcv = W - 2 wot + dwq wide and LEcv = L + lvaro (1 + lvarl 1 um / L) - 2 lap + dlq long."
-    lappend lines "- Gate: oxide x WEcv x LEcv, plus one side for each of drain and source on another net."
-    lappend lines "- Side: oxide x WEcv x lov of overlap, plus cfrw x (W + dwq) / 1 um of outer fringe."
-    lappend lines "- Diffusion: AD cjorbot + (PD - WE) cjorsti + WE cjorgat with WE = W - 2 wot, each term times the mean of (1 + v / vbir)^-p over a reverse bias v of 0 to 1.2 V, plus one side when the gate is on another net."
+    lappend lines "- Gate: c_gate W, the whole gate capacitance at |Vgs| = |Vds| = VDD/2."
+    lappend lines "- Diffusion: c_drain AD / 0.34 um, the drain junction of an off device reverse biased by VDD/2, scaled by the extracted area against the fit device's end diffusion (W by 0.34 um). A shared inner diffusion is shorter than an end one, and the bottom junction is most of the junction, so the area sets the scale. A device with AS of zero takes the kit's default diffusion and a scale of 1."
+    lappend lines "- Side: c_side W, the gate to drain part of the gate capacitance at the same point, added to a diffusion whose gate is on another net."
     lappend lines ""
-    lappend lines "| Constant | sg13_lv_nmos | sg13_lv_pmos |"
-    lappend lines "|---|---|---|"
-    set n [model sg13_lv_nmos]
-    set p [model sg13_lv_pmos]
-    lappend lines [format "| toxo (nm), epsroxo, and the oxide epsroxo eps0 / toxo (fF/um2) | %.4f, %s, %.3f | %.4f, %s, %.3f |" \
-        [expr {[dict get $n toxo] * 1e9}] [dict get $n epsroxo] [expr {[oxide sg13_lv_nmos] * 1e3}] \
-        [expr {[dict get $p toxo] * 1e9}] [dict get $p epsroxo] [expr {[oxide sg13_lv_pmos] * 1e3}]]
-    set geometry_row {}
-    foreach model_constants [list $n $p] {
-        lappend geometry_row [format "%.3f, %.3f, %.3f, %.3f, %.3f" \
-            {*}[lmap key {lap wot dwq dlq lvaro} {expr {[dict get $model_constants $key] * 1e9}}]]
-    }
-    lappend lines "| lap, wot, dwq, dlq, lvaro (nm) | [join $geometry_row { | }] |"
-    lappend lines "| lvarl | [dict get $n lvarl] | [dict get $p lvarl] |"
-    foreach {label length} {"LEcv at L 0.13 um (nm)" 0.13e-6 "LEcv at L 0.5 um (nm)" 0.5e-6} {
-        lappend lines [format "| %s | %.1f | %.1f |" $label \
-            [expr {[dict get [geometry sg13_lv_nmos 1e-6 $length] le_cv] * 1e9}] [expr {[dict get [geometry sg13_lv_pmos 1e-6 $length] le_cv] * 1e9}]]
-    }
-    lappend lines [format "| lov (nm), cfrw (fF per um) | %.3f, %.2f | %.3f, %.2f |" \
-        [expr {[dict get $n lov] * 1e9}] [expr {[dict get $n cfrw] * 1e15}] [expr {[dict get $p lov] * 1e9}] [expr {[dict get $p cfrw] * 1e15}]]
-    lappend lines [format "| one side of a 1 um wide gate (fF) | %.4f | %.4f |" \
-        [expr {[gate_side sg13_lv_nmos 1e-6 0.13e-6] * 1e15}] [expr {[gate_side sg13_lv_pmos 1e-6 0.13e-6] * 1e15}]]
-    foreach {label key built grading} {"bottom junction cjorbot (fF/um2)" cjorbot vbirbot pbot "STI edge cjorsti (fF/um)" cjorsti vbirsti psti "gate edge cjorgat (fF/um)" cjorgat vbirgat pgat} {
-        set scale [expr {$key eq "cjorbot" ? 1e3 : 1e9}]
-        set cells {}
-        foreach model_constants [list $n $p] {
-            set zero [expr {[dict get $model_constants $key] * $scale}]
-            set factor [swing_factor [dict get $model_constants $built] [dict get $model_constants $grading] $volts]
-            lappend cells [format "%.4f at zero bias, vbir %s V, p %s, %.4f over the swing" $zero \
-                [dict get $model_constants $built] [dict get $model_constants $grading] [expr {$zero * $factor}]]
+    lappend lines "| Device | L (um) | c_gate (fF/um) | c_side (fF/um) | c_drain (fF/um) |"
+    lappend lines "|---|---|---|---|---|"
+    foreach model {sg13_lv_nmos sg13_lv_pmos} {
+        set held {}
+        foreach key [dict keys $fit $model.L*.c_gate] {
+            lappend held [string range $key [string length $model.L] end-[string length .c_gate]]
         }
-        lappend lines "| $label | [join $cells { | }] |"
+        foreach length [lsort -real $held] {
+            set cells {}
+            foreach name {c_gate c_side c_drain} {
+                lappend cells [format %.4f [expr {[::illtoc::fit::value $fit $model $length $name] * 1e9}]]
+            }
+            lappend lines "| $model | $length | [join $cells { | }] |"
+        }
     }
     set inv1_hand [expr {[dict get [device_load [list \
-        [dict create model sg13_lv_nmos d y g a s vss b vss w 0.74e-6 l 0.13e-6 ad 0 as 0 pd 0 ps 0] \
-        [dict create model sg13_lv_pmos d y g a s vdd b vdd w 1.12e-6 l 0.13e-6 ad 0 as 0 pd 0 ps 0]] a $volts 1] gates]}]
-    lappend lines "" [format "As a check of the gate constants, the hand calculation gives the input of sg13g2_inv_1 (0.74 and 1.12 um by 0.13 um) %s fF, against the Liberty pin capacitance of %s fF. The Liberty figure holds some of the input's coupling to its falling or rising output twice, which the hand counts once on each node." [femtofarads $inv1_hand] [femtofarads $bench_pin]]
+        [dict create instance inv_1_n model sg13_lv_nmos d y g a s vss b vss w 0.74e-6 l 0.13e-6 ad 0 as 0 pd 0 ps 0] \
+        [dict create instance inv_1_p model sg13_lv_pmos d y g a s vdd b vdd w 1.12e-6 l 0.13e-6 ad 0 as 0 pd 0 ps 0]] a $fit 1] gates]}]
+    lappend lines "" [format "As a check of the gate values, the fit gives the input of sg13g2_inv_1 (0.74 and 1.12 um by 0.13 um) %s fF, against the Liberty pin capacitance of %s fF. The Liberty figure holds some of the input's coupling to its falling or rising output twice, which the hand counts once on each node." [femtofarads $inv1_hand] [femtofarads $bench_pin]]
 
     # Tabulate the ring
     lappend lines "" "## VDDA: ring and bias" ""
@@ -1188,28 +1155,30 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
     }
     lappend lines "| sum, C_switched | | | | [femtofarads $switched_capacitance] |"
     lappend lines ""
-    lappend lines "| Ring node | part | model | W by L (um) | AD (um2), PD (um) | count | each (fF) |"
-    lappend lines "|---|---|---|---|---|---|---|"
+    lappend lines "| Ring node | part | model | W by L (um) | AD (um2), PD (um) | area scale | count | each (fF) |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
     for {set k 0} {$k < $stages} {incr k} {
-        set found [parts $devices r$k $volts]
+        set found [parts $devices r$k $fit]
         foreach part [lsort -command [namespace current]::part_order [dict keys $found]] {
             lassign [dict get $found $part] count value
             set kind [lindex $part 0]
             lassign [lrange $part 1 3] model width length
             set size [format "%.2f by %.2f" [expr {$width * 1e6}] [expr {$length * 1e6}]]
             if {$kind eq "gate"} {
-                set text "gate, [lindex $part 4] sides"
+                set text gate
                 set junction ""
+                set scale ""
             } else {
-                lassign [lrange $part 4 6] area perimeter with_side
+                lassign [lrange $part 4 7] area perimeter with_side scale
                 set text [expr {$with_side ? "diffusion and its side" : "diffusion"}]
                 set junction [format "%.4f, %.2f" [expr {$area * 1e12}] [expr {$perimeter * 1e6}]]
+                set scale [format %.3f $scale]
             }
-            lappend lines "| R$k | $text | $model | $size | $junction | $count | [format %.3f [expr {$value * 1e15}]] |"
+            lappend lines "| R$k | $text | $model | $size | $junction | $scale | $count | [format %.3f [expr {$value * 1e15}]] |"
         }
     }
     lappend lines ""
-    lappend lines "The wiring is every capacitor of the extracted netlist on a piece of the node (r0, r0__*), to any net. The gates are the next stage's inverter (and on R0 the tap's sg13g2_inv_1): the oxide over WEcv LEcv, and the overlap and fringe of both sides. The diffusions are the drains of the stage's inverter and parking device, each with its junction and the overlap and fringe of its side. A capacitor between two ring nodes is counted on each, because each node charges it once a period. The inner nodes of a stage (between the source devices and the inverter) are not counted. When the inverter PMOS turns on, the charge its source node loses goes to the output and is counted there, and the source node refills from VDDA by the same charge, so it adds nothing per period."
+    lappend lines "The wiring is every capacitor of the extracted netlist on a piece of the node (r0, r0__*), to any net. The gates are the next stage's inverter (and on R0 the tap's sg13g2_inv_1). The diffusions are the drains of the stage's inverter and parking device, each with its side. A capacitor between two ring nodes is counted on each, because each node charges it once a period. The inner nodes of a stage (between the source devices and the inverter) are not counted. When the inverter PMOS turns on, the charge its source node loses goes to the output and is counted there, and the source node refills from VDDA by the same charge, so it adds nothing per period."
 
     # Tabulate the rest
     lappend lines "" "## VDD: tap buffer and counter" ""
@@ -1244,7 +1213,7 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
             [femtofarads [dict get $load diffusions]] [femtofarads $pins] [femtofarads [dict get $load total]]]
     }
     lappend lines ""
-    lappend lines "A cell's current is its Liberty energy a cycle times the rate over VDD, plus its load times VDD times the rate where the arc leaves the load out. The load share says which: it is how much the arc's energy grows with its load, over half of C VDD^2, across the whole load index. The inverters' arcs leave the load out, and those of sg13g2_dfrbp_1 hold it, so a flop's Q load is not added again. A load is the extracted wiring of the net, the gates on it by the hand constants, and the Liberty pin capacitance of each bench load inverter on Q0 to Q4 ([femtofarads $bench_pin] fF). The driver's own drains on the net are left out, because its Liberty energy holds them."
+    lappend lines "A cell's current is its Liberty energy a cycle times the rate over VDD, plus its load times VDD times the rate where the arc leaves the load out. The load share says which: it is how much the arc's energy grows with its load, over half of C VDD^2, across the whole load index. The inverters' arcs leave the load out, and those of sg13g2_dfrbp_1 hold it, so a flop's Q load is not added again. A load is the extracted wiring of the net, the gates on it by the fit, and the Liberty pin capacitance of each bench load inverter on Q0 to Q4 ([femtofarads $bench_pin] fF). The driver's own drains on the net are left out, because its Liberty energy holds them."
     lappend lines ""
     lappend lines [format "Bit 0 has no Liberty. Its nodes X, Y, S, Q0 and Q0_B and the stack nodes X_STACK, Y_STACK and S_STACK1 each rise and fall once in two periods, so they are counted at f/2, wiring and devices as on the ring, %s fF in all. The stack nodes swing a threshold short of a rail, so a full swing makes their share an upper bound. S_STACK2 sits on VSS through the reset device, which is on while the counter runs, and is left out. CK is counted with the tap buffer, at f. Currents through two devices at once (short circuit and the keeper giving way) are not counted." \
         [femtofarads $bit0_total]]
@@ -1301,12 +1270,15 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
     lappend lines "These parts of the current are not in the hand count, or are in it only as a bound:"
     lappend lines ""
     lappend lines "- Current through both halves of a stage at once, in the ring and in bit 0, and the keeper of bit 0 giving way. It would make the bench read above the hand."
-    lappend lines "- The gate charge of a switching input, taken at the full oxide over WEcv LEcv and the full overlap. In PSP the charge below threshold and in the overlap (novo) is smaller, which would make the bench read below the hand."
-    lappend lines [format "- Edges of neighbouring ring nodes that overlap in time. Each stage's inverter couples its input to its output by its drain-side overlap and fringe (%s fF over the ring), which the hand counts once on each node. If the edges overlapped fully, that capacitance would draw up to %s uA more." \
+    lappend lines "- The device capacitances at one bias point (|Vgs| = |Vds| = VDD/2, and the junction at VDD/2 reverse), where a node swings from rail to rail. The gate holds less charge below threshold, and a junction holds more near zero bias than at VDD/2."
+    lappend lines "- The fit's devices are simulated as a schematic places them (the kit's pre_layout=1), with a longer effective channel and overlap than the extracted devices (pre_layout=0), whose layout share is in the extracted wiring. The gate and side values therefore read high for an extracted netlist, which would make the bench read below the hand."
+    lappend lines "- The side is the drain's share of the gate's charge in saturation, which holds part of the channel charge besides the overlap. A source diffusion whose gate is on another net takes the same value."
+    lappend lines "- The diffusion's area scale is applied to the whole junction, perimeter included, so a narrow device with a wide diffusion, such as the 0.15 um parking device, is read roughly."
+    lappend lines [format "- Edges of neighbouring ring nodes that overlap in time. Each stage's inverter couples its input to its output by its side (%s fF over the ring), which the hand counts once on each node. If the edges overlapped fully, that capacitance would draw up to %s uA more." \
         [femtofarads $miller] [microamps [switched $miller $volts $hz]]]
     lappend lines "- The stack nodes of bit 0 at a full swing, an upper bound."
     lappend lines "- Kit cell wiring. The extraction flattens the kit cells, so a net's wiring holds the cell's own share of it, which the Liberty energy holds too."
-    lappend lines "- Temperature. The Liberty is at 25 C and the bench at 27 C, which moves the leakage most. The junction constants are the model's at 21 C, which moves them by well under 1 %."
+    lappend lines "- Temperature. The Liberty is at 25 C and the bench and the fit at 27 C, which moves the leakage most."
     lappend lines "- The tap buffer's input slew, a hand figure."
 
     file mkdir study/results
@@ -1319,8 +1291,13 @@ proc ::study::current::report {run record netlist bench_log bench op flop_run} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {$argc > 1} {
+        puts stderr "usage: tclsh study/current.tcl ?FIT_FILE?   (default build/fit/tt.tcl)"
+        exit 2
+    }
+    set fit_path [expr {$argc == 1 ? [file normalize [lindex $argv 0]] : ""}]
     cd $root
-    if {[catch {::study::current::main} outcome]} {
+    if {[catch {::study::current::main $fit_path} outcome]} {
         puts stderr "current: $outcome"
         exit 1
     }

@@ -107,58 +107,133 @@ test current-wiring {each net sums its pieces in either case} -body {
     lmap net {a b vss} {femto [dict get $wiring $net]}
 } -result {1.5000 2.5000 3.0000}
 
-# NMOS 1 by 0.13 um: oxide 3.9 x 8.8541878e-12 / 2.2404e-9 = 15.4130 fF/um2
-# over WEcv 1.01 um by LEcv 0.13 - 2 x 0.029423 - 0.033721 = 0.037433 um is
-# 0.58273 fF. A side is 15.4130 x 1.01 x 0.020423 = 0.31793 fF of overlap
-# and 0.2 x 0.99 = 0.198 fF of fringe, 0.51593 fF.
-test current-gate-nmos {the gate area and one side of a short NMOS} -body {
-    list [femto [::study::current::gate_area sg13_lv_nmos 1e-6 0.13e-6]] \
-        [femto [::study::current::gate_side sg13_lv_nmos 1e-6 0.13e-6]]
-} -result {0.5827 0.5159}
+# Fit stand-in
+#
+# Every key the fit reader wants is written, zero unless given. The
+# 0.13 um devices and the 0.5 um NMOS have capacitances in F/m, so 1e-9
+# is 1 fF per um of width.
+set fitted {
+    sg13_lv_nmos.L0.13.c_gate 1.0e-9 sg13_lv_nmos.L0.13.c_side 0.5e-9 sg13_lv_nmos.L0.13.c_drain 0.3e-9
+    sg13_lv_pmos.L0.13.c_gate 0.8e-9 sg13_lv_pmos.L0.13.c_side 0.4e-9 sg13_lv_pmos.L0.13.c_drain 0.25e-9
+    sg13_lv_nmos.L0.5.c_gate 2.0e-9 sg13_lv_nmos.L0.5.c_side 0.9e-9 sg13_lv_nmos.L0.5.c_drain 0.3e-9
+}
 
-# PMOS 2 by 0.13 um: oxide 17.5250 fF/um2, WEcv 1.985 um, LEcv 0.13 +
-# 0.09695 (1 - 0.03438 / 0.13) - 2 x 0.025254 - 0.125922 = 0.024880 um,
-# 0.86552 fF. A side is 17.525 x 1.985 x 0.016404 + 0.1 x 2.015 = 0.77215 fF.
-test current-gate-pmos {the gate area and one side of a short PMOS} -body {
-    list [femto [::study::current::gate_area sg13_lv_pmos 2e-6 0.13e-6]] \
-        [femto [::study::current::gate_side sg13_lv_pmos 2e-6 0.13e-6]]
-} -result {0.8655 0.7721}
+proc fit_text {values {left_out {}}} {
+    set lines [list "# Device fit at mos_tt" "# Written by tests/current.test. Do not edit."]
+    foreach {key infinite} [::illtoc::fit::keys] {
+        if {$key in $left_out} continue
+        set value 0
+        if {[dict exists $values $key]} {
+            set value [dict get $values $key]
+        }
+        lappend lines "$key $value"
+    }
+    return [join $lines \n]
+}
 
-# With grading 0.5 and a built-in voltage of 1 V, a swing of 3 V averages
-# 1 / (0.5 x 3) x (4^0.5 - 1) = 0.6667 of the zero-bias capacitance.
-test current-swing {the junction's mean over a swing} -body {
-    list [format %.4f [::study::current::swing_factor 1.0 0.5 3.0]] \
-        [format %.4f [::study::current::swing_factor 0.7 0.3 1e-9]]
-} -result {0.6667 1.0000}
+set fit_known [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted]] current_fit.tcl]
+set fit_garbled [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted {sg13_lv_nmos.L0.13.c_gate 1.0e-9x}]] current_fit_garbled.tcl]
+set fit_short [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted] sg13_lv_pmos.L0.13.c_drain] current_fit_short.tcl]
+set fit_corner [makeFile [fit_text [dict merge {corner ss vdd 1.2 reference_temp 27} $fitted]] current_fit_ss.tcl]
+set fit_zero [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted {sg13_lv_pmos.L0.13.c_side 0}]] current_fit_zero.tcl]
+set fit_absent [file join [temporaryDirectory] current_fit_absent.tcl]
 
-# Node A is the wiring and the gates of both devices (0.58273 + 2 x
-# 0.51593 + 0.86552 + 2 x 0.77215 = 4.02440 fF). Node B adds the NMOS
-# drain, 0.34 pm2 and 2.68 um by the swing, 0.34139 fF, with its side, and
-# the PMOS drain, 0.60854 fF, with its side, 2.23800 fF in all, and the gate
-# of the 4 by 4 um capacitor.
-test current-node {a node sums wiring, gates and diffusions} -body {
+test current-fit-read {the fit gives a device's capacitance per width at its length} -body {
+    set fit [::study::current::read_fit $fit_known 1.2]
+    list [::study::current::fit_origin $fit_known] \
+        [lmap name {c_gate c_side c_drain} {format %.2e [::study::current::per_width $fit {instance x0 model sg13_lv_pmos w 2e-6 l 0.13e-6} $name]}]
+} -result {tests/current.test {8.00e-10 4.00e-10 2.50e-10}}
+
+test current-fit-missing {a missing fit file is refused with a way to build it} -body {
+    refusal {::study::current::read_fit $fit_absent 1.2}
+} -result [list 1 "no fit file $fit_absent; build it with 'tclsh bin/illtoc fit [file dirname $fit_absent] [file dirname $fit_absent]/report.md'"]
+
+test current-fit-garbled {a garbled fit value is refused} -body {
+    refusal {::study::current::read_fit $fit_garbled 1.2}
+} -match glob -result [list 1 "fit: $fit_garbled line *: sg13_lv_nmos.L0.13.c_gate is '1.0e-9x', not a number"]
+
+test current-fit-short {a fit file without a key is refused} -body {
+    refusal {::study::current::read_fit $fit_short 1.2}
+} -result [list 1 "fit: $fit_short: no sg13_lv_pmos.L0.13.c_drain"]
+
+test current-fit-corner {a fit at another corner is refused} -body {
+    refusal {::study::current::read_fit $fit_corner 1.2}
+} -result [list 1 "fit file $fit_corner is at mos_ss, the hand count is at mos_tt"]
+
+test current-fit-supply {a fit at another supply is refused} -body {
+    refusal {::study::current::read_fit $fit_known 1.8}
+} -result [list 1 "fit file $fit_known takes VDD 1.2 V, the record 1.8 V"]
+
+test current-fit-zero {a capacitance of zero in the fit is refused where it is used} -body {
+    set fit [::study::current::read_fit $fit_zero 1.2]
+    refusal {::study::current::per_width $fit {instance x1 model sg13_lv_pmos w 2e-6 l 0.13e-6} c_side}
+} -result {1 {the fit gives sg13_lv_pmos.L0.13.c_side as 0, not a positive capacitance}}
+
+# Node A is the wiring and the gates of both devices, 1 um x 1.0 and
+# 2 um x 0.8 fF/um, 2.6 fF.
+test current-node {a node sums wiring and gates by the fit} -body {
     set path [file join $here cases current_part.spice]
+    set fit [::study::current::read_fit $fit_known 1.2]
+    set a [::study::current::node [::study::current::wiring $path] [::study::current::devices $path] A $fit]
+    list [femto [dict get $a gates]] [femto [dict get $a diffusions]] [femto [dict get $a total]] [dict get $a devices]
+} -result {2.6000 0.0000 4.1000 2}
+
+# Node B holds the gate of a 4 by 4 um MOS capacitor, a length the fit
+# does not hold
+test current-node-length {a device length the fit does not hold stops the count} -body {
+    set path [file join $here cases current_part.spice]
+    set fit [::study::current::read_fit $fit_known 1.2]
+    refusal {::study::current::node [::study::current::wiring $path] [::study::current::devices $path] B $fit}
+} -result {1 {device x2 (sg13_lv_nmos, 4 by 4 um) has a length the fit does not hold (L 0.13, 0.4, 0.5, 0.6 um)}}
+
+test current-check-lengths {every device the fit cannot give is named with its net} -body {
+    set path [file join $here cases current_part.spice]
+    set fit [::study::current::read_fit $fit_known 1.2]
     set devices [::study::current::devices $path]
-    set wiring [::study::current::wiring $path]
-    set a [::study::current::node $wiring $devices A 1.2]
-    set b [::study::current::node $wiring $devices B 1.2]
-    list [femto [dict get $a gates]] [femto [dict get $a diffusions]] [femto [dict get $a total]] \
-        [femto [dict get $b diffusions]] [dict get $b devices]
-} -result {4.0244 0.0000 5.5244 2.2380 3}
+    list [refusal {::study::current::check_lengths $devices $fit {a 0 b 1}}] \
+        [::study::current::check_lengths $devices $fit {a 0 vdd 0}]
+} -result [list [list 1 "the count stops, because the fit cannot give every device on a counted net:\n  device x2 (sg13_lv_nmos, 4 by 4 um) has a length the fit does not hold (L 0.13, 0.4, 0.5, 0.6 um), on net b"] {}]
+
+# Node B: the NMOS end drain, 0.34 pm2, is 1 um x 0.3 plus its side
+# 0.5, 0.8 fF. The PMOS shared drain, 0.38 pm2 against 2 um x 0.34 um, is
+# 2 x 0.25 x 0.5588 = 0.2794 plus its side 0.8, 1.0794 fF. X3 has AS of
+# zero, so the kit draws its default diffusion and it is 0.8 fF whatever
+# its AD. The 4 by 0.5 um capacitor's gate is 4 x 2.0 = 8 fF.
+test current-node-diffusions {diffusions scale by area, and a default one by 1} -body {
+    set path [file join $here cases current_part_inner.spice]
+    set fit [::study::current::read_fit $fit_known 1.2]
+    set b [::study::current::node [::study::current::wiring $path] [::study::current::devices $path] B $fit]
+    list [femto [dict get $b gates]] [femto [dict get $b diffusions]] [femto [dict get $b total]] [dict get $b devices]
+} -result {8.0000 2.6794 13.1794 4}
 
 test current-node-receivers {a driven net leaves its diffusions out} -body {
-    set path [file join $here cases current_part.spice]
+    set path [file join $here cases current_part_inner.spice]
+    set fit [::study::current::read_fit $fit_known 1.2]
     set devices [::study::current::devices $path]
     set wiring [::study::current::wiring $path]
-    set full [::study::current::node $wiring $devices B 1.2]
-    set load [::study::current::node $wiring $devices B 1.2 1]
+    set full [::study::current::node $wiring $devices B $fit]
+    set load [::study::current::node $wiring $devices B $fit 1]
     list [femto [dict get $load diffusions]] [dict get $load devices] \
         [femto [expr {[dict get $full total] - [dict get $load total]}]]
-} -result {0.0000 1 2.2380}
+} -result {0.0000 1 2.6794}
+
+test current-parts {like parts are joined, each with its area scale} -body {
+    set path [file join $here cases current_part_inner.spice]
+    set fit [::study::current::read_fit $fit_known 1.2]
+    set found [::study::current::parts [::study::current::devices $path] B $fit]
+    lmap part [lsort -command ::study::current::part_order [dict keys $found]] {
+        set scale -
+        if {[lindex $part 0] eq "diffusion"} {
+            set scale [format %.3f [lindex $part 7]]
+        }
+        list [lindex $part 0] [lindex $part 1] $scale [femto [lindex [dict get $found $part] 1]]
+    }
+} -result {{gate sg13_lv_nmos - 8.0000} {diffusion sg13_lv_nmos 1.000 0.8000} {diffusion sg13_lv_nmos 1.000 0.8000} {diffusion sg13_lv_pmos 0.559 1.0794}}
 
 test current-node-missing {a net the netlist does not hold is refused} -body {
     set path [file join $here cases current_part.spice]
-    refusal {::study::current::node [::study::current::wiring $path] [::study::current::devices $path] R0 1.2}
+    set fit [::study::current::read_fit $fit_known 1.2]
+    refusal {::study::current::node [::study::current::wiring $path] [::study::current::devices $path] R0 $fit}
 } -result {1 {no net R0 in the extracted netlist}}
 
 test current-devices-garbled {a garbled device size is refused} -body {
@@ -294,23 +369,6 @@ test current-cell-missing {a cell the Liberty does not hold is refused} -body {
 test current-pin-missing {a pin the cell does not have is refused} -body {
     refusal {::study::current::pin_capacitance [::study::current::liberty_cell $liberty stand_inv] B}
 } -result {1 {cell stand_inv has no pin B}}
-
-# Kit model constants
-set models_off [makeFile {
-.model sg13g2_lv_nmos_psp psp103va             type          =  +1
-+ toxo          =  '2.5e-09*sg13g2_lv_nmos_toxo'                                           epsroxo       =  3.9
-} current_models_off.lib]
-set models_none [makeFile {
-.model sg13g2_hv_nmos_psp psp103va             type          =  +1
-} current_models_none.lib]
-
-test current-models-off {a constant that differs from the model file is refused} -body {
-    refusal {::study::current::check_models $models_off}
-} -result [list 1 "model sg13g2_lv_nmos_psp in $models_off gives toxo 2.5e-9, the hand count takes 2.2404e-9"]
-
-test current-models-none {a model file without the device is refused} -body {
-    refusal {::study::current::check_models $models_none}
-} -result [list 1 "no model sg13g2_lv_nmos_psp in $models_none"]
 
 # Power bench log
 set log_known [makeFile {
