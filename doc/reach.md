@@ -94,7 +94,9 @@ The row holds with 72 uA to spare. The ring and bias stay 44 uA under their line
 
 ## Second look at the current
 
-`study/current.tcl` runs the power testbench once and sets each supply's current against a hand calculation. The ring and bias take I_bias + f VDD C_switched, where C_switched is the sum over the ring nodes of their extracted wiring and of the gate, overlap and junction capacitance of the devices on them, from the sizes in the extracted netlist and the constants of the kit's model file. I_bias comes from an operating point of the extracted `ring_bias` alone, since the replica runs in moderate inversion, where no square law is tight enough. The rest takes the kit's Liberty energy per toggle of the tap buffer and the flops at their clock rates, and the node capacitances of bit 0. `study/results/current.md` gives every number that goes into the count, from its run on commit 06072aa.
+`study/current.tcl` runs the power testbench once and sets each supply's current against a hand calculation. The ring and bias take I_bias + f VDD C_switched, where C_switched is the sum over the ring nodes of their extracted wiring and of the device capacitances on them. The device capacitances come from the device fit at tt, `build/fit/tt.tcl`, which `tclsh bin/illtoc fit build/fit build/fit/report.md` writes from ngspice AC runs of the kit's devices at 27 C (you can give another fit file as the script's argument). A gate on a node brings c_gate W. A diffusion brings c_drain W scaled by its extracted area against the fit device's end diffusion (W by 0.34 um), because the shared inner diffusions are shorter and the bottom junction is most of the junction, and it brings c_side W as well when its gate is on another net. A missing or unreadable fit file stops the count, and so does a device on a counted node whose length the fit does not hold. I_bias comes from an operating point of the extracted `ring_bias` alone, since the replica runs in moderate inversion, where no square law is tight enough. The rest takes the kit's Liberty energy per toggle of the tap buffer and the flops at their clock rates, and the node capacitances of bit 0.
+
+The fit holds lengths of 0.13, 0.4, 0.5 and 0.6 um. Bit 0's keeper (x109 and x140 in the extracted netlist, 0.15 by 1 um, gated by Q0 and each with a diffusion on S) is 1 um long, so on the present block the count stops after the extraction, before the testbench runs (`tclsh study/current.tcl` on 36288b9). The table below is therefore still that of the run on commit 266edb1, which took the capacitances from the constants of the kit's model file, on the block before the stop was retimed. `study/results/current.md` holds that run with every number that went into it.
 
 | Comparison | bench (uA) | hand (uA) | bench / hand | band |
 |---|---|---|---|---|
@@ -104,4 +106,4 @@ The row holds with 72 uA to spare. The ring and bias stay 44 uA under their line
 | VDDA, parked, against the bias branch | 18.84 | 18.85 | 1.00 | 0.98 to 1.02 |
 | VDD, parked, against leakage | 0.0020 | 0.0019 | 1.06 | 0.33 to 3 |
 
-A current counted twice moves the running rows to about 1.9, outside their band. VDD and VDDA carry about the same running current, so a swap of the two would not show in the running rows, but it moves the ring's switched part to 1.33 and the parked rows by orders of magnitude. A reading of the testbench's own supply falls to about 0.02 in every row. The hand count reads about 4 % high. It takes each gate's full oxide charge, which the model reduces below threshold, and the Liberty's energy of a flop on the falling clock is about 10 fJ above that of one flop toggling alone in ngspice.
+A current counted twice moves the running rows to about 1.9, outside their band. VDD and VDDA carry about the same running current, so a swap of the two would not show in the running rows, but it moves the ring's switched part to 1.33 and the parked rows by orders of magnitude. A reading of the testbench's own supply falls to about 0.02 in every row. In that run the hand count read about 4 % high. It took each gate's full oxide charge, which the model reduces below threshold, and the Liberty's energy of a flop on the falling clock is about 10 fJ above that of one flop toggling alone in ngspice.
