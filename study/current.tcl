@@ -1110,7 +1110,7 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
 
     # Tabulate the device capacitances
     lappend lines "" "## Device capacitances" ""
-    lappend lines "The device capacitances are the fit's per width, from $fit_path, which [fit_origin $fit_path] wrote from ngspice AC runs of the kit's devices at mos_[dict get $fit corner] and [dict get $fit reference_temp] C. Each extracted device is one finger, and its sizes are the netlist's."
+    lappend lines "The device capacitances are the fit's per width, from $fit_path. It was written by [fit_origin $fit_path], from ngspice AC runs of the kit's devices at mos_[dict get $fit corner] and [dict get $fit reference_temp] C. Each extracted device is one finger, and its sizes are the netlist's."
     lappend lines ""
     lappend lines "- Gate: c_gate W, the whole gate capacitance at |Vgs| = |Vds| = VDD/2."
     lappend lines "- Diffusion: c_drain AD / 0.34 um, the drain junction of an off device reverse biased by VDD/2, scaled by the extracted area against the fit device's end diffusion (W by 0.34 um). A shared inner diffusion is shorter than an end one, and the bottom junction is most of the junction, so the area sets the scale. A device with AS of zero takes the kit's default diffusion and a scale of 1."
@@ -1178,7 +1178,7 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
         }
     }
     lappend lines ""
-    lappend lines "The wiring is every capacitor of the extracted netlist on a piece of the node (r0, r0__*), to any net. The gates are the next stage's inverter (and on R0 the tap's sg13g2_inv_1). The diffusions are the drains of the stage's inverter and parking device, each with its side. A capacitor between two ring nodes is counted on each, because each node charges it once a period. The inner nodes of a stage (between the source devices and the inverter) are not counted. When the inverter PMOS turns on, the charge its source node loses goes to the output and is counted there, and the source node refills from VDDA by the same charge, so it adds nothing per period."
+    lappend lines "The wiring is every capacitor of the extracted netlist on a piece of the node (r0, r0__*), to any net. The gates are the next stage's inverter (and on R0 the tap's sg13g2_inv_1, on R2 the sg13g2_inv_1 that clocks the hold flop). The diffusions are the drains of the stage's inverter and parking device, each with its side. A capacitor between two ring nodes is counted on each, because each node charges it once a period. The inner nodes of a stage (between the source devices and the inverter) are not counted. When the inverter PMOS turns on, the charge its source node loses goes to the output and is counted there, and the source node refills from VDDA by the same charge, so it adds nothing per period."
 
     # Tabulate the rest
     lappend lines "" "## VDD: tap buffer and counter" ""
@@ -1277,6 +1277,7 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
     lappend lines [format "- Edges of neighbouring ring nodes that overlap in time. Each stage's inverter couples its input to its output by its side (%s fF over the ring), which the hand counts once on each node. If the edges overlapped fully, that capacitance would draw up to %s uA more." \
         [femtofarads $miller] [microamps [switched $miller $volts $hz]]]
     lappend lines "- The stack nodes of bit 0 at a full swing, an upper bound."
+    lappend lines "- The hold flop (sg13g2_dfrbp_1), clocked at f, and the sg13g2_inv_1 on R2 that clocks it. They are not counted, which makes the bench read above the hand on VDD."
     lappend lines "- Kit cell wiring. The extraction flattens the kit cells, so a net's wiring holds the cell's own share of it, which the Liberty energy holds too."
     lappend lines "- Temperature. The Liberty is at 25 C and the bench and the fit at 27 C, which moves the leakage most."
     lappend lines "- The tap buffer's input slew, a hand figure."
