@@ -74,6 +74,16 @@ proc ::study::current::devices {netlist} {
             }
             dict set device $key [number $value "$key of [lindex $line 0] in $netlist"]
         }
+
+        # Take the kit's default of 1 when a device does not set pre_layout
+        set pre_layout 1
+        if {[regexp -nocase {(?:^|\s)pre_layout=(\S+)} $rest -> value]} {
+            set pre_layout $value
+        }
+        if {$pre_layout ni {0 1}} {
+            return -code error "pre_layout of [lindex $line 0] in $netlist is '$pre_layout', not 0 or 1"
+        }
+        dict set device pre_layout $pre_layout
         lappend result $device
     }
     if {[llength $result] == 0} {
@@ -123,9 +133,22 @@ proc ::study::current::fit_origin {path} {
     return "an unnamed run"
 }
 
-# Capacitance per width of a device at its length in the fit (F/m). A
-# length the fit does not hold stops the count.
-proc ::study::current::per_width {fit device name} {
+# Suffix of the fit's capacitance set for a device's pre_layout: _layout
+# for an extracted device (0), none for a schematic one (1)
+proc ::study::current::capacitance_set {pre_layout} {
+    foreach {suffix value} $::illtoc::fit::layouts {
+        if {$value == $pre_layout} {
+            return $suffix
+        }
+    }
+    return -code error "the fit holds no capacitances at pre_layout=$pre_layout"
+}
+
+# Capacitance per width of a device at its length in the fit (F/m), from
+# the set of its pre_layout (c_gate of an extracted device is read as
+# c_gate_layout). A length the fit does not hold stops the count.
+proc ::study::current::per_width {fit device kind} {
+    set name $kind[capacitance_set [dict get $device pre_layout]]
     set model [dict get $device model]
     set length [dict get $device l]
     set held {}
@@ -133,11 +156,7 @@ proc ::study::current::per_width {fit device name} {
         set text [string range $key [string length $model.L] end-[string length .$name]]
         lappend held $text
         if {[string is double -strict $text] && abs($text * 1e-6 - $length) <= 1e-6 * $length} {
-            set value [::illtoc::fit::value $fit $model $text $name]
-            if {$value <= 0} {
-                return -code error "the fit gives $model.L$text.$name as $value, not a positive capacitance"
-            }
-            return $value
+            return [::illtoc::fit::value $fit $model $text $name]
         }
     }
     if {[llength $held] == 0} {
@@ -147,18 +166,19 @@ proc ::study::current::per_width {fit device name} {
 }
 
 # Capacitances that one device puts on a net, as {part value}, where part
-# is {gate MODEL W L} or {diffusion MODEL W L AREA PERIMETER SIDE SCALE}.
-# A gate on the net brings the fit's whole gate capacitance. A diffusion on
-# the net brings the fit's drain junction scaled by its area against the
-# fit device's end diffusion, and when the gate is on another net, the
-# fit's gate to drain share. With receivers set, the diffusions are left
-# out, for a net whose driver's own share is in its Liberty energy.
+# is {gate MODEL W L PRE_LAYOUT} or {diffusion MODEL W L AREA PERIMETER SIDE
+# SCALE PRE_LAYOUT}. A gate on the net brings the fit's whole gate
+# capacitance. A diffusion on the net brings the fit's drain junction
+# scaled by its area against the fit device's end diffusion, and when the
+# gate is on another net, the fit's gate to drain share. With receivers
+# set, the diffusions are left out, for a net whose driver's own share is
+# in its Liberty energy.
 proc ::study::current::contributions {device name fit receivers} {
     variable fit_diffusion
     dict with device {}
     set result {}
     if {$g eq $name} {
-        lappend result [list gate $model $w $l] [expr {[per_width $fit $device c_gate] * $w}]
+        lappend result [list gate $model $w $l $pre_layout] [expr {[per_width $fit $device c_gate] * $w}]
     }
     if {!$receivers} {
         foreach side [list $d $s] area [list $ad $as] perimeter [list $pd $ps] {
@@ -171,7 +191,7 @@ proc ::study::current::contributions {device name fit receivers} {
             if {$with_side} {
                 set value [expr {$value + [per_width $fit $device c_side] * $w}]
             }
-            lappend result [list diffusion $model $w $l $area $perimeter $with_side $scale] $value
+            lappend result [list diffusion $model $w $l $area $perimeter $with_side $scale $pre_layout] $value
         }
     }
     return $result
@@ -838,6 +858,7 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
     variable kit_liberty
     variable bands
     variable bit0_nodes
+    set capacitance_set [capacitance_set 0]
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
     set stages [dict get $record N]
     set volts [dict get $record inputs vdd]
@@ -1109,32 +1130,47 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
     }
 
     # Tabulate the device capacitances
+    set extracted_count 0
+    foreach device $devices {
+        incr extracted_count [expr {[dict get $device pre_layout] == 0}]
+    }
+    set layout_keys "c_gate$capacitance_set, c_side$capacitance_set and c_drain$capacitance_set"
+    if {$extracted_count == [llength $devices]} {
+        set layout_text "Every one of the [llength $devices] devices of the extracted netlist carries pre_layout=0, so the count takes the fit's set simulated the same way ($layout_keys), and the layout's share is counted once, in the extracted wiring."
+    } else {
+        set layout_text "Of the [llength $devices] devices of the extracted netlist, $extracted_count carry pre_layout=0 and take the fit's set simulated the same way ($layout_keys). The other [expr {[llength $devices] - $extracted_count}] take the schematic set (c_gate, c_side and c_drain)."
+    }
     lappend lines "" "## Device capacitances" ""
-    lappend lines "The device capacitances are the fit's per width, from $fit_path. It was written by [fit_origin $fit_path], from ngspice AC runs of the kit's devices at mos_[dict get $fit corner] and [dict get $fit reference_temp] C. Each extracted device is one finger, and its sizes are the netlist's."
+    lappend lines "The device capacitances are the fit's per width, from $fit_path. It was written by [fit_origin $fit_path], from ngspice AC runs of the kit's devices at mos_[dict get $fit corner] and [dict get $fit reference_temp] C. $layout_text Each extracted device is one finger, and its sizes are the netlist's."
     lappend lines ""
     lappend lines "- Gate: c_gate W, the whole gate capacitance at |Vgs| = |Vds| = VDD/2."
     lappend lines "- Diffusion: c_drain AD / 0.34 um, the drain junction of an off device reverse biased by VDD/2, scaled by the extracted area against the fit device's end diffusion (W by 0.34 um). A shared inner diffusion is shorter than an end one, and the bottom junction is most of the junction, so the area sets the scale. A device with AS of zero takes the kit's default diffusion and a scale of 1."
     lappend lines "- Side: c_side W, the gate to drain part of the gate capacitance at the same point, added to a diffusion whose gate is on another net."
     lappend lines ""
-    lappend lines "| Device | L (um) | c_gate (fF/um) | c_side (fF/um) | c_drain (fF/um) |"
-    lappend lines "|---|---|---|---|---|"
+    lappend lines "The last column gives the schematic device's gate (pre_layout=1) for comparison. It is not used."
+    lappend lines ""
+    lappend lines "| Device | L (um) | c_gate (fF/um) | c_side (fF/um) | c_drain (fF/um) | c_gate, schematic (fF/um) |"
+    lappend lines "|---|---|---|---|---|---|"
     foreach model {sg13_lv_nmos sg13_lv_pmos} {
         set held {}
-        foreach key [dict keys $fit $model.L*.c_gate] {
-            lappend held [string range $key [string length $model.L] end-[string length .c_gate]]
+        foreach key [dict keys $fit $model.L*.c_gate$capacitance_set] {
+            lappend held [string range $key [string length $model.L] end-[string length .c_gate$capacitance_set]]
         }
         foreach length [lsort -real $held] {
             set cells {}
-            foreach name {c_gate c_side c_drain} {
+            foreach name [list c_gate$capacitance_set c_side$capacitance_set c_drain$capacitance_set c_gate] {
                 lappend cells [format %.4f [expr {[::illtoc::fit::value $fit $model $length $name] * 1e9}]]
             }
             lappend lines "| $model | $length | [join $cells { | }] |"
         }
     }
-    set inv1_hand [expr {[dict get [device_load [list \
-        [dict create instance inv_1_n model sg13_lv_nmos d y g a s vss b vss w 0.74e-6 l 0.13e-6 ad 0 as 0 pd 0 ps 0] \
-        [dict create instance inv_1_p model sg13_lv_pmos d y g a s vdd b vdd w 1.12e-6 l 0.13e-6 ad 0 as 0 pd 0 ps 0]] a $fit 1] gates]}]
-    lappend lines "" [format "As a check of the gate values, the fit gives the input of sg13g2_inv_1 (0.74 and 1.12 um by 0.13 um) %s fF, against the Liberty pin capacitance of %s fF. The Liberty figure holds some of the input's coupling to its falling or rising output twice, which the hand counts once on each node." [femtofarads $inv1_hand] [femtofarads $bench_pin]]
+    set inv1_layout 0.0
+    set inv1_schematic 0.0
+    foreach {model width} {sg13_lv_nmos 0.74e-6 sg13_lv_pmos 1.12e-6} {
+        set inv1_layout [expr {$inv1_layout + [::illtoc::fit::value $fit $model 0.13 c_gate$capacitance_set] * $width}]
+        set inv1_schematic [expr {$inv1_schematic + [::illtoc::fit::value $fit $model 0.13 c_gate] * $width}]
+    }
+    lappend lines "" [format "As a check of the gate values, the fit gives the input of sg13g2_inv_1 (0.74 and 1.12 um by 0.13 um) %s fF as extracted devices and %s fF as schematic ones, against the Liberty pin capacitance of %s fF. The kit's cell netlist (sg13g2_stdcell.spice) sets no pre_layout, so its devices take the schematic value of 1. The Liberty figure holds some of the input's coupling to its falling or rising output twice, which the hand counts once on each node." [femtofarads $inv1_layout] [femtofarads $inv1_schematic] [femtofarads $bench_pin]]
 
     # Tabulate the ring
     lappend lines "" "## VDDA: ring and bias" ""
@@ -1271,7 +1307,6 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
     lappend lines ""
     lappend lines "- Current through both halves of a stage at once, in the ring and in bit 0, and the keeper of bit 0 giving way. It would make the bench read above the hand."
     lappend lines "- The device capacitances at one bias point (|Vgs| = |Vds| = VDD/2, and the junction at VDD/2 reverse), where a node swings from rail to rail. The gate holds less charge below threshold, and a junction holds more near zero bias than at VDD/2."
-    lappend lines "- The fit's devices are simulated as a schematic places them (the kit's pre_layout=1), with a longer effective channel and overlap than the extracted devices (pre_layout=0), whose layout share is in the extracted wiring. The gate and side values therefore read high for an extracted netlist, which would make the bench read below the hand."
     lappend lines "- The side is the drain's share of the gate's charge in saturation, which holds part of the channel charge besides the overlap. A source diffusion whose gate is on another net takes the same value."
     lappend lines "- The diffusion's area scale is applied to the whole junction, perimeter included, so a narrow device with a wide diffusion, such as the 0.15 um parking device, is read roughly."
     lappend lines [format "- Edges of neighbouring ring nodes that overlap in time. Each stage's inverter couples its input to its output by its side (%s fF over the ring), which the hand counts once on each node. If the edges overlapped fully, that capacitance would draw up to %s uA more." \

@@ -109,20 +109,25 @@ test current-wiring {each net sums its pieces in either case} -body {
 
 # Fit stand-in
 #
-# Every key the fit reader wants is written, zero unless given. The
-# 0.13 um devices and the 0.5 um NMOS have capacitances in F/m, so 1e-9
-# is 1 fF per um of width.
+# Every key the fit reader wants is written, 1 unless given, because the
+# reader refuses a capacitance or oxide of zero. The 0.13 um devices and
+# the 0.5 um NMOS have capacitances in F/m, so 1e-9 is 1 fF per um of
+# width. The stand-in netlists carry pre_layout=0 and take the _layout
+# set. The schematic set is 1.5 times it, so a wrong pick shows.
 set fitted {
-    sg13_lv_nmos.L0.13.c_gate 1.0e-9 sg13_lv_nmos.L0.13.c_side 0.5e-9 sg13_lv_nmos.L0.13.c_drain 0.3e-9
-    sg13_lv_pmos.L0.13.c_gate 0.8e-9 sg13_lv_pmos.L0.13.c_side 0.4e-9 sg13_lv_pmos.L0.13.c_drain 0.25e-9
-    sg13_lv_nmos.L0.5.c_gate 2.0e-9 sg13_lv_nmos.L0.5.c_side 0.9e-9 sg13_lv_nmos.L0.5.c_drain 0.3e-9
+    sg13_lv_nmos.L0.13.c_gate_layout 1.0e-9 sg13_lv_nmos.L0.13.c_side_layout 0.5e-9 sg13_lv_nmos.L0.13.c_drain_layout 0.3e-9
+    sg13_lv_pmos.L0.13.c_gate_layout 0.8e-9 sg13_lv_pmos.L0.13.c_side_layout 0.4e-9 sg13_lv_pmos.L0.13.c_drain_layout 0.25e-9
+    sg13_lv_nmos.L0.5.c_gate_layout 2.0e-9 sg13_lv_nmos.L0.5.c_side_layout 0.9e-9 sg13_lv_nmos.L0.5.c_drain_layout 0.3e-9
+    sg13_lv_nmos.L0.13.c_gate 1.5e-9 sg13_lv_nmos.L0.13.c_side 0.75e-9 sg13_lv_nmos.L0.13.c_drain 0.45e-9
+    sg13_lv_pmos.L0.13.c_gate 1.2e-9 sg13_lv_pmos.L0.13.c_side 0.6e-9 sg13_lv_pmos.L0.13.c_drain 0.375e-9
+    sg13_lv_nmos.L0.5.c_gate 3.0e-9 sg13_lv_nmos.L0.5.c_side 1.35e-9 sg13_lv_nmos.L0.5.c_drain 0.45e-9
 }
 
 proc fit_text {values {left_out {}}} {
     set lines [list "# Device fit at mos_tt" "# Written by tests/current.test. Do not edit."]
     foreach {key infinite} [::illtoc::fit::keys] {
         if {$key in $left_out} continue
-        set value 0
+        set value 1
         if {[dict exists $values $key]} {
             set value [dict get $values $key]
         }
@@ -132,16 +137,16 @@ proc fit_text {values {left_out {}}} {
 }
 
 set fit_known [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted]] current_fit.tcl]
-set fit_garbled [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted {sg13_lv_nmos.L0.13.c_gate 1.0e-9x}]] current_fit_garbled.tcl]
-set fit_short [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted] sg13_lv_pmos.L0.13.c_drain] current_fit_short.tcl]
+set fit_garbled [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted {sg13_lv_nmos.L0.13.c_gate_layout 1.0e-9x}]] current_fit_garbled.tcl]
+set fit_short [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted] sg13_lv_pmos.L0.13.c_drain_layout] current_fit_short.tcl]
 set fit_corner [makeFile [fit_text [dict merge {corner ss vdd 1.2 reference_temp 27} $fitted]] current_fit_ss.tcl]
-set fit_zero [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted {sg13_lv_pmos.L0.13.c_side 0}]] current_fit_zero.tcl]
+set fit_zero [makeFile [fit_text [dict merge {corner tt vdd 1.2 reference_temp 27} $fitted {sg13_lv_pmos.L0.13.c_side_layout 0}]] current_fit_zero.tcl]
 set fit_absent [file join [temporaryDirectory] current_fit_absent.tcl]
 
 test current-fit-read {the fit gives a device's capacitance per width at its length} -body {
     set fit [::study::current::read_fit $fit_known 1.2]
     list [::study::current::fit_origin $fit_known] \
-        [lmap name {c_gate c_side c_drain} {format %.2e [::study::current::per_width $fit {instance x0 model sg13_lv_pmos w 2e-6 l 0.13e-6} $name]}]
+        [lmap name {c_gate c_side c_drain} {format %.2e [::study::current::per_width $fit {instance x0 model sg13_lv_pmos w 2e-6 l 0.13e-6 pre_layout 0} $name]}]
 } -result {tests/current.test {8.00e-10 4.00e-10 2.50e-10}}
 
 test current-fit-missing {a missing fit file is refused with a way to build it} -body {
@@ -150,11 +155,11 @@ test current-fit-missing {a missing fit file is refused with a way to build it} 
 
 test current-fit-garbled {a garbled fit value is refused} -body {
     refusal {::study::current::read_fit $fit_garbled 1.2}
-} -match glob -result [list 1 "fit: $fit_garbled line *: sg13_lv_nmos.L0.13.c_gate is '1.0e-9x', not a number"]
+} -match glob -result [list 1 "fit: $fit_garbled line *: sg13_lv_nmos.L0.13.c_gate_layout is '1.0e-9x', not a number"]
 
 test current-fit-short {a fit file without a key is refused} -body {
     refusal {::study::current::read_fit $fit_short 1.2}
-} -result [list 1 "fit: $fit_short: no sg13_lv_pmos.L0.13.c_drain"]
+} -result [list 1 "fit: $fit_short: no sg13_lv_pmos.L0.13.c_drain_layout"]
 
 test current-fit-corner {a fit at another corner is refused} -body {
     refusal {::study::current::read_fit $fit_corner 1.2}
@@ -164,10 +169,33 @@ test current-fit-supply {a fit at another supply is refused} -body {
     refusal {::study::current::read_fit $fit_known 1.8}
 } -result [list 1 "fit file $fit_known takes VDD 1.2 V, the record 1.8 V"]
 
-test current-fit-zero {a capacitance of zero in the fit is refused where it is used} -body {
-    set fit [::study::current::read_fit $fit_zero 1.2]
-    refusal {::study::current::per_width $fit {instance x1 model sg13_lv_pmos w 2e-6 l 0.13e-6} c_side}
-} -result {1 {the fit gives sg13_lv_pmos.L0.13.c_side as 0, not a positive capacitance}}
+test current-fit-zero {a capacitance of zero in the fit is refused} -body {
+    refusal {::study::current::read_fit $fit_zero 1.2}
+} -match glob -result [list 1 "fit: $fit_zero line *: sg13_lv_pmos.L0.13.c_side_layout is 0, not positive"]
+
+test current-fit-layout {an extracted device takes the _layout keys, a schematic one the others} -body {
+    set fit [::study::current::read_fit $fit_known 1.2]
+    lmap pre_layout {0 1} {
+        lmap name {c_gate c_side c_drain} {
+            format %.3e [::study::current::per_width $fit [list instance x0 model sg13_lv_nmos w 1e-6 l 0.5e-6 pre_layout $pre_layout] $name]
+        }
+    }
+} -result {{2.000e-09 9.000e-10 3.000e-10} {3.000e-09 1.350e-09 4.500e-10}}
+
+# Node A of current-node with pre_layout taken off its devices, so the kit
+# takes 1: 1 um x 1.5 and 2 um x 1.2 fF/um, 3.9 fF of gates
+test current-node-schematic {a device without pre_layout takes the schematic set} -body {
+    set path [makeFile [string map {" pre_layout=0" ""} [viewFile [file join $here cases current_part.spice]]] current_part_schematic.spice]
+    set fit [::study::current::read_fit $fit_known 1.2]
+    set devices [::study::current::devices $path]
+    list [lsort -unique [lmap device $devices {dict get $device pre_layout}]] \
+        [femto [dict get [::study::current::node [::study::current::wiring $path] $devices A $fit] gates]]
+} -result {1 3.9000}
+
+test current-devices-pre-layout {a pre_layout other than 0 or 1 is refused} -body {
+    set path [makeFile [string map {pre_layout=0 pre_layout=2} [viewFile [file join $here cases current_part_inner.spice]]] current_part_layout.spice]
+    refusal {::study::current::devices $path}
+} -result [list 1 "pre_layout of X0 in [file join [temporaryDirectory] current_part_layout.spice] is '2', not 0 or 1"]
 
 # Node A is the wiring and the gates of both devices, 1 um x 1.0 and
 # 2 um x 0.8 fF/um, 2.6 fF.
@@ -184,7 +212,7 @@ test current-node-length {a device length the fit does not hold stops the count}
     set path [file join $here cases current_part.spice]
     set fit [::study::current::read_fit $fit_known 1.2]
     refusal {::study::current::node [::study::current::wiring $path] [::study::current::devices $path] B $fit}
-} -result {1 {device x2 (sg13_lv_nmos, 4 by 4 um) has a length the fit does not hold (L 0.13, 0.4, 0.5, 0.6 um)}}
+} -result {1 {device x2 (sg13_lv_nmos, 4 by 4 um) has a length the fit does not hold (L 0.13, 0.4, 0.5, 0.6, 1 um)}}
 
 test current-check-lengths {every device the fit cannot give is named with its net} -body {
     set path [file join $here cases current_part.spice]
@@ -192,7 +220,7 @@ test current-check-lengths {every device the fit cannot give is named with its n
     set devices [::study::current::devices $path]
     list [refusal {::study::current::check_lengths $devices $fit {a 0 b 1}}] \
         [::study::current::check_lengths $devices $fit {a 0 vdd 0}]
-} -result [list [list 1 "the count stops, because the fit cannot give every device on a counted net:\n  device x2 (sg13_lv_nmos, 4 by 4 um) has a length the fit does not hold (L 0.13, 0.4, 0.5, 0.6 um), on net b"] {}]
+} -result [list [list 1 "the count stops, because the fit cannot give every device on a counted net:\n  device x2 (sg13_lv_nmos, 4 by 4 um) has a length the fit does not hold (L 0.13, 0.4, 0.5, 0.6, 1 um), on net b"] {}]
 
 # Node B: the NMOS end drain, 0.34 pm2, is 1 um x 0.3 plus its side
 # 0.5, 0.8 fF. The PMOS shared drain, 0.38 pm2 against 2 um x 0.34 um, is
