@@ -267,7 +267,7 @@ proc ::study::current::counted_nets {stages} {
     for {set k 0} {$k < $stages} {incr k} {
         lappend nets r$k 0
     }
-    lappend nets tap_b 1 ck 1
+    lappend nets tap_b 1 ck 1 r[expr {$stages - 1}]_b 1
     foreach name $bit0_nodes {
         lappend nets $name 0
     }
@@ -910,19 +910,25 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
     set inv1 [liberty_cell $liberty sg13g2_inv_1]
     set inv2 [liberty_cell $liberty sg13g2_inv_2]
     set flop [liberty_cell $liberty sg13g2_dfrbp_1]
+    set nand2 [liberty_cell $liberty sg13g2_nand2_2]
     set bench_pin [pin_capacitance $inv1 A]
 
-    # Count the tap buffer, inv_1 from R0 to TAP_B and inv_2 to CK
+    # Count the tap buffer, inv_1 from R0 to TAP_B and inv_2 to CK, and
+    # the hold flop's clock inverter from the last ring node
     set rest_items {}
     set slew_r0 [expr {[ring_slew $stages $hz] * 1e9}]
+    set last R[expr {$stages - 1}]
     set tap_b [node $wiring $devices tap_b $fit 1]
     set ck [node $wiring $devices ck $fit 1]
-    set net_rows [list [list TAP_B $hz $tap_b 0.0] [list CK $hz $ck 0.0]]
+    set clock [node $wiring $devices ${last}_B $fit 1]
+    set net_rows [list [list TAP_B $hz $tap_b 0.0] [list CK $hz $ck 0.0] [list ${last}_B $hz $clock 0.0]]
     set load_tap_b [expr {[dict get $tap_b total] * 1e12}]
     set load_ck [expr {[dict get $ck total] * 1e12}]
+    set load_clock [expr {[dict get $clock total] * 1e12}]
     set slew_tap_b [expr {([lookup [timing $inv1 Y rise_transition A] $slew_r0 $load_tap_b]
         + [lookup [timing $inv1 Y fall_transition A] $slew_r0 $load_tap_b]) / 2}]
-    foreach {label cell slew load} [list "tap inv_1, R0 to TAP_B" $inv1 $slew_r0 $load_tap_b "tap inv_2, TAP_B to CK" $inv2 $slew_tap_b $load_ck] {
+    foreach {label cell slew load} [list "tap inv_1, R0 to TAP_B" $inv1 $slew_r0 $load_tap_b "tap inv_2, TAP_B to CK" $inv2 $slew_tap_b $load_ck \
+            "clock inv_1, $last to ${last}_B" $inv1 $slew_r0 $load_clock] {
         set energy 0.0
         set shares {}
         foreach kind {rise_power fall_power} {
@@ -938,6 +944,15 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
         lappend rest_items [dict create label $label rate $hz slew $slew load $load energy $energy share $share \
             current [expr {$energy * $hz / $volts + $wire_part}]]
     }
+
+    # Count the hold flop's clock, with D and Q high while the ring runs
+    set hold_state {D 1 RESET_B 1 Q 1 Q_N 0}
+    set slew_clock [expr {([lookup [timing $inv1 Y rise_transition A] $slew_r0 $load_clock]
+        + [lookup [timing $inv1 Y fall_transition A] $slew_r0 $load_clock]) / 2}]
+    set hold_energy [expr {([lookup [arc $flop CLK rise_power "" $hold_state] $slew_clock 0]
+        + [lookup [arc $flop CLK fall_power "" $hold_state] $slew_clock 0]) * 1e-12}]
+    lappend rest_items [dict create label "hold flop (sg13g2_dfrbp_1), CLK from ${last}_B, D and Q high" rate $hz \
+        slew $slew_clock energy $hold_energy current [expr {$hold_energy * $hz / $volts}]]
 
     # Count the nodes of bit 0 at f/2
     set bit0_total 0.0
@@ -1033,6 +1048,10 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
         "gate inv_2, GATE low" [leakage $inv2 {A 0 Y 1}] \
         "tap inv_1, R0 parked low" [leakage $inv1 {A 0 Y 1}] \
         "tap inv_2" [leakage $inv2 {A 1 Y 0}] \
+        "clock inv_1, $last parked low" [leakage $inv1 {A 0 Y 1}] \
+        "gate_n inv_1, GATE low" [leakage $inv1 {A 0 Y 1}] \
+        "stop nand2_2, GATE_N and HOLD_B high" [leakage $nand2 {A 1 B 1 Y 0}] \
+        "hold flop in reset, D low, clock high" [leakage $flop {CLK 1 D 0 RESET_B 0 Q 0 Q_N 1}] \
         "bits 1 to 4 in reset, clocks high (4 times)" [expr {4 * [leakage $flop {CLK 1 D 1 RESET_B 0 Q 0 Q_N 1}]}]]
     set leak_power 0.0
     foreach {label power} $leak_items {
@@ -1217,14 +1236,17 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
     lappend lines "The wiring is every capacitor of the extracted netlist on a piece of the node (r0, r0__*), to any net. The gates are the next stage's inverter (and on R0 the tap's sg13g2_inv_1, on R2 the sg13g2_inv_1 that clocks the hold flop). The diffusions are the drains of the stage's inverter and parking device, each with its side. A capacitor between two ring nodes is counted on each, because each node charges it once a period. The inner nodes of a stage (between the source devices and the inverter) are not counted. When the inverter PMOS turns on, the charge its source node loses goes to the output and is counted there, and the source node refills from VDDA by the same charge, so it adds nothing per period."
 
     # Tabulate the rest
-    lappend lines "" "## VDD: tap buffer and counter" ""
-    lappend lines [format "The tap buffer's input slew is the hand figure 0.6 T / N = %.3f ns (20 to 80 %% of an edge that takes one stage's share of the period). Liberty figures are from \$PDK_ROOT/ihp-sg13g2/%s, read straight between table entries at the slew and load given." $slew_r0 $kit_liberty]
+    lappend lines "" "## VDD: tap buffer, hold flop and counter" ""
+    lappend lines [format "The input slew of the tap buffer and of the clock inverter is the hand figure 0.6 T / N = %.3f ns (20 to 80 %% of an edge that takes one stage's share of the period). Liberty figures are from \$PDK_ROOT/ihp-sg13g2/%s, read straight between table entries at the slew and load given." $slew_r0 $kit_liberty]
     lappend lines ""
     lappend lines "| Part | rate (GHz) | slew (ns) | load (fF) | Liberty energy a cycle (fJ) | load share in the arcs | current (uA) |"
     lappend lines "|---|---|---|---|---|---|---|"
     foreach item $rest_items {
         dict with item {}
-        if {[dict exists $item slew]} {
+        if {[dict exists $item slew] && ![dict exists $item load]} {
+            lappend lines [format "| %s | %.4f | %.3f | | %.2f | | %.2f |" $label [expr {$rate / 1e9}] $slew \
+                [expr {$energy * 1e15}] [expr {$current * 1e6}]]
+        } elseif {[dict exists $item slew]} {
             lappend lines [format "| %s | %.4f | %.3f | %.2f | %.2f | %.2f | %.2f |" $label [expr {$rate / 1e9}] $slew \
                 [expr {$load * 1e3}] [expr {$energy * 1e15}] $share [expr {$current * 1e6}]]
         } else {
@@ -1250,6 +1272,8 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
     }
     lappend lines ""
     lappend lines "A cell's current is its Liberty energy a cycle times the rate over VDD, plus its load times VDD times the rate where the arc leaves the load out. The load share says which: it is how much the arc's energy grows with its load, over half of C VDD^2, across the whole load index. The inverters' arcs leave the load out, and those of sg13g2_dfrbp_1 hold it, so a flop's Q load is not added again. A load is the extracted wiring of the net, the gates on it by the fit, and the Liberty pin capacitance of each bench load inverter on Q0 to Q4 ([femtofarads $bench_pin] fF). The driver's own drains on the net are left out, because its Liberty energy holds them."
+    lappend lines ""
+    lappend lines "The hold flop samples GATE on every rising edge of ${last}_B, so while the ring runs its clock toggles at f with D and Q high and Q holding still. Its energy a cycle is the Liberty's CLK rising and falling energy in that state, and the load of ${last}_B is counted with the clock inverter that drives it. GATE_N and the stop NAND hold still while the ring runs and add only leakage."
     lappend lines ""
     lappend lines [format "Bit 0 has no Liberty. Its nodes X, Y, S, Q0 and Q0_B and the stack nodes X_STACK, Y_STACK and S_STACK1 each rise and fall once in two periods, so they are counted at f/2, wiring and devices as on the ring, %s fF in all. The stack nodes swing a threshold short of a rail, so a full swing makes their share an upper bound. S_STACK2 sits on VSS through the reset device, which is on while the counter runs, and is left out. CK is counted with the tap buffer, at f. Currents through two devices at once (short circuit and the keeper giving way) are not counted." \
         [femtofarads $bit0_total]]
@@ -1290,7 +1314,7 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
 
     # Tabulate the parked currents
     lappend lines "" "## Parked" ""
-    lappend lines "With the ring parked at the operating point, VDDA carries the bias branch and the off stages' leakage, which the comparison with the bias cell alone bounds. VDD carries leakage, here in the states of the bench's operating point (GATE low, RESET_B low, R0 low), from the Liberty's leakage_power at 25 C. The leakage of bit 0 has no Liberty and is not counted."
+    lappend lines "With the ring parked at the operating point, VDDA carries the bias branch and the off stages' leakage, which the comparison with the bias cell alone bounds. VDD carries leakage, here in the states of the bench's operating point (GATE low, RESET_B low, R0 and $last low), from the Liberty's leakage_power at 25 C. The leakage of bit 0 has no Liberty and is not counted."
     lappend lines ""
     lappend lines "| Leaking cell | nW |"
     lappend lines "|---|---|"
@@ -1312,10 +1336,9 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
     lappend lines [format "- Edges of neighbouring ring nodes that overlap in time. Each stage's inverter couples its input to its output by its side (%s fF over the ring), which the hand counts once on each node. If the edges overlapped fully, that capacitance would draw up to %s uA more." \
         [femtofarads $miller] [microamps [switched $miller $volts $hz]]]
     lappend lines "- The stack nodes of bit 0 at a full swing, an upper bound."
-    lappend lines "- The hold flop (sg13g2_dfrbp_1), clocked at f, and the sg13g2_inv_1 on R2 that clocks it. They are not counted, which makes the bench read above the hand on VDD."
     lappend lines "- Kit cell wiring. The extraction flattens the kit cells, so a net's wiring holds the cell's own share of it, which the Liberty energy holds too."
     lappend lines "- Temperature. The Liberty is at 25 C and the bench and the fit at 27 C, which moves the leakage most."
-    lappend lines "- The tap buffer's input slew, a hand figure."
+    lappend lines "- The input slew of the tap buffer and of the clock inverter, a hand figure."
 
     file mkdir study/results
     set channel [open study/results/current.md w]
