@@ -1336,6 +1336,7 @@ proc ::study::current::report {run record fit fit_path netlist bench_log bench o
     lappend lines [format "- Edges of neighbouring ring nodes that overlap in time. Each stage's inverter couples its input to its output by its side (%s fF over the ring), which the hand counts once on each node. If the edges overlapped fully, that capacitance would draw up to %s uA more." \
         [femtofarads $miller] [microamps [switched $miller $volts $hz]]]
     lappend lines "- The stack nodes of bit 0 at a full swing, an upper bound."
+    lappend lines "- The hold flop's clock energy, the Liberty's with D and Q high. The lone flop's run checks the falling clock only in the states of a toggling flop, where the Liberty reads high."
     lappend lines "- Kit cell wiring. The extraction flattens the kit cells, so a net's wiring holds the cell's own share of it, which the Liberty energy holds too."
     lappend lines "- Temperature. The Liberty is at 25 C and the bench and the fit at 27 C, which moves the leakage most."
     lappend lines "- The input slew of the tap buffer and of the clock inverter, a hand figure."
