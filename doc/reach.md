@@ -90,20 +90,20 @@ At tt, 1.2 V, 27 C the power testbench trimmed to 0.99997 GHz at VCTRL 0.6043 V,
 | VDD, gate driver, tap buffer and counter | 121.6 | 0.002 | 110 |
 | total, row supply_current | 227.8 | | at most 300 |
 
-The row holds with 72 uA to spare. The ring and bias stay 44 uA under their line of the plan's budget, and the digital part runs 11.6 uA over its 110 uA. With the bias at 18.8 uA, the ring itself draws 87.4 uA, which is 72.8 fF switched through 1.2 V once per period, or about 24 fF per ring node.
+The row holds with 72 uA to spare. The ring and bias stay 44 uA under their line of the plan's budget, and the digital part runs 11.6 uA over its 110 uA. With the bias at 18.8 uA, the ring itself draws 87.4 uA, which is 72.8 fF switched through 1.2 V once per period, or about 24 fF per ring node. These figures are from before the stop was retimed. On the block as it is now the same testbench gives 112.6 uA on VDDA and 148.7 uA on VDD, 261.3 uA in all, and the row holds with 39 uA to spare (`doc/ring_timebase.md`, and the run on commit 880f36e below).
 
 ## Second look at the current
 
 `study/current.tcl` runs the power testbench once and sets each supply's current against a hand calculation. The ring and bias take I_bias + f VDD C_switched, where C_switched is the sum over the ring nodes of their extracted wiring and of the device capacitances on them. The device capacitances come from the device fit at tt, `build/fit/tt.tcl`, which `make fit` writes from ngspice AC runs of the kit's devices at 27 C (you can give another fit file as the script's argument). Every device of the extracted netlist carries pre_layout=0, so the count takes the fit's capacitances of devices simulated the same way (`c_gate_layout`, `c_side_layout` and `c_drain_layout`), and the layout's share stays in the extracted wiring. A device that carries pre_layout=1, or none, takes the schematic set (`c_gate`, `c_side` and `c_drain`), which at 0.13 um gives 32 % (NMOS) and 55 % (PMOS) more gate capacitance. A gate on a node brings c_gate W. A diffusion brings c_drain W scaled by its extracted area against the fit device's end diffusion (W by 0.34 um), because the shared inner diffusions are shorter and the bottom junction is most of the junction, and it brings c_side W as well when its gate is on another net. A missing or unreadable fit file stops the count, and so does a device on a counted node whose length the fit does not hold. The fit holds 0.13, 0.4, 0.5, 0.6 and 1 um, the last for bit 0's keepers. I_bias comes from an operating point of the extracted `ring_bias` alone, since the replica runs in moderate inversion, where no square law is tight enough. The rest takes the kit's Liberty energy per toggle of the tap buffer, the hold flop and its clock inverter on R2, and the flops at their clock rates, and the node capacitances of bit 0. The hold flop's clock runs at f while D and Q stay high.
 
-The table is the run of `tclsh study/current.tcl` on commit f542629, with the fit file that `make fit` wrote on commit b5f2471. `study/results/current.md` holds that run with every number that went into it. The testbench figures are those of the block with the retimed stop, so they differ from the results above, which are from commit 13737b2 before the retime.
+The table is the run of `tclsh study/current.tcl` on commit 880f36e, with the fit file that `make fit` wrote on the same commit. `study/results/current.md` holds that run with every number that went into it. The testbench figures are those of the block with the retimed stop, so they differ from the results above, which are from commit 13737b2 before the retime.
 
 | Comparison | bench (uA) | hand (uA) | bench / hand | band |
 |---|---|---|---|---|
-| VDDA, running | 112.6 | 106.7 | 1.06 | 0.75 to 1.25 |
-| VDDA, running less parked (the ring's switched charge) | 92.2 | 86.4 | 1.07 | 0.75 to 1.25 |
+| VDDA, running | 112.6 | 106.8 | 1.06 | 0.75 to 1.25 |
+| VDDA, running less parked (the ring's switched charge) | 92.3 | 86.4 | 1.07 | 0.75 to 1.25 |
 | VDD, running | 148.7 | 155.1 | 0.96 | 0.75 to 1.25 |
-| VDDA, parked, against the bias branch | 20.37 | 20.38 | 1.00 | 0.98 to 1.02 |
+| VDDA, parked, against the bias branch | 20.38 | 20.39 | 1.00 | 0.98 to 1.02 |
 | VDD, parked, against leakage | 0.0027 | 0.0026 | 1.03 | 0.33 to 3 |
 
 A current counted twice moves the running rows to 1.9 to 2.1, outside their band. A swap of VDD and VDDA moves the running rows to 1.39 (VDDA) and 0.73 (VDD), the ring's switched part to 1.72 and the parked rows by orders of magnitude, so every row catches it. A reading of the testbench's own supply falls to 0.03 or below in every row but the parked VDD one, where it gives 0.16, still outside the band. The ring's hand figure reads 5 to 6 % low, and it leaves out the current through both halves of a stage at once, which would make the testbench read above the hand. On VDD the hand reads about 4 % high, and the Liberty's energy of a flop on the falling clock is about 10 fJ above that of one flop toggling alone in ngspice.
