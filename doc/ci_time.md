@@ -1,31 +1,35 @@
 # CI time
 
-CI must end within 60 minutes on a machine with 2 cores. The times below are from `.ci/run` on a fresh clone of commit 229d98a with an empty HOME, pinned to two cores (`taskset -c 0,1`), on a machine where other simulations ran on the other six cores. It printed `300 passed, 0 failed` and ended after 57.2 minutes. That is past the 55 minutes at which a change must bring its own economy, so the two economies at the end of this page followed before the release.
+CI must end within 60 minutes on a machine with 2 cores. The times below are from `.ci/run` on a fresh clone of commit 37c59bf with an empty HOME, pinned to two cores (`taskset -c 0,1`), on a machine where other simulations ran on the other six cores. It printed `344 passed, 0 failed` and ended after 45.0 minutes. The steps are timed by the files each one wrote in the clone's `build/`.
 
 | Step | Minutes | Notes |
 |---|---|---|
-| install, tests (`make test`) and views | 4.6 | benches.test runs 84 ngspice runs on stand-in cells |
+| install and tests (`make test`) | 4.6 | benches.test runs 85 ngspice runs on stand-in cells, fit.test one sweep deck |
+| device fit (`make fit`) | 1.2 | 15 sweep decks on the job pool, then the fits of the five corners, 8 to 10 s each |
+| views | 0.1 | |
 | signoff diff_ring | 0.0 | nothing drawn yet |
-| signoff ring_timebase: lock, DRC, LVS, PEX of 10 cells | 0.6 | |
-| signoff ring_timebase: spec | 51.3 | table below |
-| signoff ring_timebase: faults stage_open and source_shrunk | 0.7 | |
-| total | 57.2 | |
+| signoff ring_timebase: lock, DRC, LVS, PEX of 10 cells | 0.2 | |
+| signoff ring_timebase: spec | 38.4 | table below |
+| signoff ring_timebase: faults stage_open and source_shrunk | 0.5 | |
+| total | 45.0 | |
 
-signoff runs the benches two at a time, one core each, so the spec step takes about half the summed time of its runs. A run of the extracted block takes 1.1 to 1.4 s of one core per simulated nanosecond at the project's 5 ps step, with the KLU solver, operating points included. The core seconds below are the time from each run's deck to its log in the run folders of that sign-off run.
+signoff runs the benches two at a time, one core each, so the spec step takes about half the summed time of its runs. A run of the extracted block takes 1.1 to 1.4 s of one core per simulated nanosecond at a 5 ps step, with the KLU solver, operating points included, and about 40 % less at 10 ps (section "Step of the frequency testbenches" below). The core seconds below are the time from each run's deck to its log in the run folders of that sign-off run, beside those of earlier runs: tune and tot from the run on commit 6a5f806, the rest from the run on commit 229d98a.
 
-| Bench | Runs | Simulated time | Core seconds |
-|---|---|---|---|
-| tune (27 points and reach_high_ss) | 28 | about 2360 ns | 3081 |
-| tot (tt, ss, ff) | 3 | about 520 ns each: a trim, a 32.4 ns long gate, 27 sweep gates, four check gates | 1726 |
-| freq (40 mismatch samples) | 40 | 368 ns | 522 |
-| hold (ss and ff at 80 C) | 2 | 200 us parked at a 20 ns step limit, 10 ns around the gate at 5 ps or less | 203 |
-| power | 1 | 127 ns | 161 |
-| tempco | 1 | 7 levels of 17.2 ns, 120 ns | 152 |
-| supply | 1 | 5 levels of 17.2 ns, 86 ns | 107 |
-| tspc, tspc_hold (bit 0 alone) | 5 | | 83 |
-| spec step | | | 6035, or 50.3 minutes on 2 cores |
+| Bench | Runs | Simulated time | Core seconds | Earlier run |
+|---|---|---|---|---|
+| tune (27 points and reach_high_ss) | 28 | about 2360 ns, the level at 1.2 V at 5 ps and the rest at 10 ps | 1942 | 2779 |
+| tot (tt, ss, ff) | 3 | about 520 ns each: a trim, a 32.4 ns long gate, 27 sweep gates, four check gates, all at 5 ps | 1650 | 1587 |
+| freq (40 mismatch samples) | 40 | 368 ns at 10 ps | 297 | 522 |
+| hold (ss and ff at 80 C) | 2 | 200 us parked at a 20 ns step limit, 10 ns around the gate at 5 ps or less | 215 | 203 |
+| power | 1 | 127 ns, the trim search at 10 ps | 131 | 161 |
+| tempco | 1 | 7 levels of 17.2 ns, 120 ns | 158 | 152 |
+| supply | 1 | 5 levels of 17.2 ns, 86 ns | 113 | 107 |
+| tspc, tspc_hold (bit 0 alone) | 5 | | 82 | 83 |
+| spec step | | | 4588, or 38.2 minutes on 2 cores | |
 
-The tot bench took 1726 core seconds against the 1650 to 1850 that the budget of commit e8a6fae left it. Its sweep gates are one transient each from the operating point, because a gate after a short park starts from other edges (design review B3), so the plan's several gates to a transient were not used.
+The tot bench's sweep gates are one transient each from the operating point, because a gate after a short park starts from other edges (design review B3), so the plan's several gates to a transient were not used.
+
+The run on commit 229d98a, before the economies below, took 57.2 minutes (tests and views 4.6, spec 51.3 with tune at 3081 and tot at 1726 core seconds, faults 0.7), and the run on commit 6a5f806, with them, 52.7 minutes.
 
 ## Economies after commit 229d98a
 
@@ -35,7 +39,7 @@ The tot bench took 1726 core seconds against the 1650 to 1850 that the budget of
 | The tot bench reads its codes 3.5 ns after GATE falls and watches them to 4.5 ns, instead of 4.5 and 6 ns, and its check gates are 7.5 ns apart instead of 9 ns | about 25 s of each tot run, about 75 core seconds | about 0.9 ns of margin over the latest stop and carry at ss (about 2.6 ns after GATE falls), where there were about 1.9 ns |
 | The tot sweep's coarse gates start two periods before edge 4 instead of one and a half | costs one more gate, about 13 s of each tot run | none; at ss the change to code 4 lay only 20 ps inside the shorter range |
 
-Together they were estimated to take about 330 core seconds, or 2.8 minutes, off the run above. `.ci/run` on a fresh clone of commit 6a5f806, with the economies, pinned to two cores in the same way, printed `300 passed, 0 failed` and ended after 52.7 minutes: tot took 1587 core seconds and tune 2779.
+Together they were estimated to take about 330 core seconds, or 2.8 minutes, off the run on commit 229d98a. `.ci/run` on a fresh clone of commit 6a5f806, with the economies, pinned to two cores in the same way, printed `300 passed, 0 failed` and ended after 52.7 minutes: tot took 1587 core seconds and tune 2779.
 
 ## Step of the frequency testbenches
 
@@ -127,8 +131,8 @@ The core seconds below are single runs on cores 4 to 7 of the same machine. Time
 | tune, tt, 1.2 V, 27 C, second set | 5 | 110 | 76 | 31 % |
 | tune, ss, 1.08 V, -20 C, second set | 6 | 143 | 89 | 38 % |
 
-The six tune runs of the first set took 626 core seconds at 5 ps and 383 at 10 ps, 39 % less, and the two pairs of the second set 35 % less. If every tune run of a sign-off saves 35 to 39 %, tune's 2779 core seconds on commit 6a5f806 fall by 970 to 1080. With freq's 522 falling by about 250 and power's 161 by about 35, a sign-off would take about 1250 to 1370 core seconds less, 10 to 11 minutes on 2 cores. That is an estimate from these runs. CI has not been run on the change, so the budget below still counts from commit 6a5f806.
+The six tune runs of the first set took 626 core seconds at 5 ps and 383 at 10 ps, 39 % less, and the two pairs of the second set 35 % less. If every tune run of a sign-off saves 35 to 39 %, tune's 2779 core seconds on commit 6a5f806 fall by 970 to 1080. With freq's 522 falling by about 250 and power's 161 by about 35, a sign-off would take about 1250 to 1370 core seconds less, 10 to 11 minutes on 2 cores. That was an estimate from these runs. In the CI run on commit 37c59bf at the top of this page, tune took 1942 core seconds (837 less than on 6a5f806), freq 297 (225 less than on 229d98a) and power 131 (30 less), about 1090 core seconds or 9 minutes on 2 cores in all.
 
 ## Budget for the benches to come
 
-About 7 minutes remain below 60, and 2.3 below 55. The jitter bench (1 run, a trim and 200 periods after 12 ns of settling, about 400 to 600 core seconds, 3.3 to 5 minutes on 2 cores) must therefore bring an economy of its own. One is at hand: the tune search windows opened at 10 ns instead of 12 ns save about 2.1 minutes, at the cost of a settling error of up to 0.15 % at ss and -20 C (`doc/reach.md`).
+About 15 minutes remain below 60, and 10 below 55, after the run on commit 37c59bf. The jitter bench (1 run, a trim and 200 periods after 12 ns of settling, about 400 to 600 core seconds, 3.3 to 5 minutes on 2 cores) fits in that. The plan's line for the fit and the model comparison (2 minutes) is replaced by the measured fit, 1.2 minutes, and the model comparison (issue 17) is still to come, with the sizing search (3 minutes planned, worst case), the fault drop_ln2 (0.5) and the differential ring (7.3). With jitter those planned lines add up to about 14.8 minutes, besides the model comparison, so the sizing and the differential ring will need economies of their own. One is at hand: the tune search windows opened at 10 ns instead of 12 ns saved about 2.1 minutes at 5 ps, which the 10 ps step scales to about 1.4 minutes (an estimate, not run), at the cost of a settling error of up to 0.15 % at ss and -20 C (`doc/reach.md`).
