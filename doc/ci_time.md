@@ -29,6 +29,8 @@ signoff runs the benches two at a time, one core each, so the spec step takes ab
 
 The tot bench's sweep gates are one transient each from the operating point, because a gate after a short park starts from other edges (design review B3), so the plan's several gates to a transient were not used.
 
+A second run of `.ci/run` on commit b8f61e4, which changes only this page, pinned the same way while nothing else ran on the machine, printed `344 passed, 0 failed` after 50.5 minutes. Every bench ran 7 to 20 % slower there (spec 43.7 minutes, tune 2072 and tot 1987 core seconds, fit 1.3 minutes), so the figures of this page vary by about that much from run to run.
+
 The run on commit 229d98a, before the economies below, took 57.2 minutes (tests and views 4.6, spec 51.3 with tune at 3081 and tot at 1726 core seconds, faults 0.7), and the run on commit 6a5f806, with them, 52.7 minutes.
 
 ## Economies after commit 229d98a
@@ -135,4 +137,4 @@ The six tune runs of the first set took 626 core seconds at 5 ps and 383 at 10 p
 
 ## Budget for the benches to come
 
-About 15 minutes remain below 60, and 10 below 55, after the run on commit 37c59bf. The jitter bench (1 run, a trim and 200 periods after 12 ns of settling, about 400 to 600 core seconds, 3.3 to 5 minutes on 2 cores) fits in that. The plan's line for the fit and the model comparison (2 minutes) is replaced by the measured fit, 1.2 minutes, and the model comparison (issue 17) is still to come, with the sizing search (3 minutes planned, worst case), the fault drop_ln2 (0.5) and the differential ring (7.3). With jitter those planned lines add up to about 14.8 minutes, besides the model comparison, so the sizing and the differential ring will need economies of their own. One is at hand: the tune search windows opened at 10 ns instead of 12 ns saved about 2.1 minutes at 5 ps, which the 10 ps step scales to about 1.4 minutes (an estimate, not run), at the cost of a settling error of up to 0.15 % at ss and -20 C (`doc/reach.md`).
+About 9.5 to 15 minutes remain below 60, and 4.5 to 10 below 55, after the runs on commits 37c59bf and b8f61e4. The jitter bench (1 run, a trim and 200 periods after 12 ns of settling, about 400 to 600 core seconds, 3.3 to 5 minutes on 2 cores) fits in that. The plan's line for the fit and the model comparison (2 minutes) is replaced by the measured fit, 1.2 minutes, and the model comparison (issue 17) is still to come, with the sizing search (3 minutes planned, worst case), the fault drop_ln2 (0.5) and the differential ring (7.3). With jitter those planned lines add up to about 14.8 minutes, besides the model comparison, so the sizing and the differential ring will need economies of their own. One is at hand: the tune search windows opened at 10 ns instead of 12 ns saved about 2.1 minutes at 5 ps, which the 10 ps step scales to about 1.4 minutes (an estimate, not run), at the cost of a settling error of up to 0.15 % at ss and -20 C (`doc/reach.md`).
