@@ -137,4 +137,4 @@ The six tune runs of the first set took 626 core seconds at 5 ps and 383 at 10 p
 
 ## Budget for the benches to come
 
-About 9.5 to 15 minutes remain below 60, and 4.5 to 10 below 55, after the runs on commits 37c59bf and b8f61e4. The jitter bench (1 run, a trim and 200 periods after 12 ns of settling, about 400 to 600 core seconds, 3.3 to 5 minutes on 2 cores) fits in that. The plan's line for the fit and the model comparison (2 minutes) is replaced by the measured fit, 1.2 minutes, and the model comparison (issue 17) is still to come, with the sizing search (3 minutes planned, worst case), the fault drop_ln2 (0.5) and the differential ring (7.3). With jitter those planned lines add up to about 14.8 minutes, besides the model comparison, so the sizing and the differential ring will need economies of their own. One is at hand: the tune search windows opened at 10 ns instead of 12 ns saved about 2.1 minutes at 5 ps, which the 10 ps step scales to about 1.4 minutes (an estimate, not run), at the cost of a settling error of up to 0.15 % at ss and -20 C (`doc/reach.md`).
+About 9.5 to 15 minutes remain below 60, and 4.5 to 10 below 55, after the runs on commits 37c59bf and b8f61e4. The jitter bench (1 run, a trim and 200 periods after 12 ns of settling, about 400 to 600 core seconds, 3.3 to 5 minutes on 2 cores) fits below 60 minutes, but on a run as slow as the second it would pass 55, so it must bring an economy of its own. The plan's line for the fit and the model comparison (2 minutes) is replaced by the measured fit, 1.2 minutes, and the model comparison (issue 17) is still to come, with the sizing search (3 minutes planned, worst case), the fault drop_ln2 (0.5) and the differential ring (7.3). With jitter those planned lines add up to about 14.8 minutes, besides the model comparison, so the sizing and the differential ring will need economies of their own. One is at hand: the tune search windows opened at 10 ns instead of 12 ns saved about 2.1 minutes at 5 ps, which the 10 ps step scales to about 1.4 minutes (an estimate, not run), at the cost of a settling error of up to 0.15 % at ss and -20 C (`doc/reach.md`).
