@@ -37,11 +37,11 @@ BUILDER := layout/paint.tcl layout/devices.tcl layout/columns.tcl layout/tracks.
 stage_record = $(word 2,$(subst :, ,$(filter $(1):%,$(STAGES))))
 stage_park = $(word 3,$(subst :, ,$(filter $(1):%,$(STAGES))))
 
-.PHONY: all fit views netlists layouts test check clean
+.PHONY: all fit compare views netlists layouts test check clean
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: fit views
+all: fit compare views
 
 # Device fit of every corner, with its report
 FIT := build/fit/report.md
@@ -50,6 +50,15 @@ fit: $(FIT)
 
 $(FIT): illtoc/fit.tcl illtoc/ngspice.tcl illtoc/pool.tcl bin/illtoc
 	$(ILLTOC) fit build/fit $@
+
+# Delay models against ngspice, with the generated page
+COMPARE := build/compare/results.tcl
+
+compare: $(COMPARE)
+
+$(COMPARE): $(FIT) illtoc/compare.tcl illtoc/delay.tcl illtoc/ring.tcl illtoc/record.tcl illtoc/ngspice.tcl illtoc/pool.tcl \
+    bin/illtoc $(BLOCK_RECORD) study/results/block.md
+	$(ILLTOC) compare build/fit build/compare build/compare/model_study.md
 
 views: netlists layouts
 
@@ -131,10 +140,11 @@ $(BLOCK_CELLS:%=build/gds/%.gds): build/gds/%.gds: $(BLOCK_RECORD) layout/$$*.tc
 	    $(MAGIC) $(CURDIR)/layout/build.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
 	@grep "^layout:" build/magic/$*/magic.log
 
-# The driver's ring tests load bit 0 and the block stage from their netlists, and
-# the schematic tests read the netlists of the bias and the block
+# The driver's ring tests load bit 0 and the block stage from their netlists,
+# the schematic tests read the netlists of the bias and the block, and the
+# model's mark reads the comparison
 test: build/netlist/tspc_toggle.spice build/netlist/ring_stage_low.spice \
-    build/netlist/ring_bias.spice build/netlist/ring_timebase.spice
+    build/netlist/ring_bias.spice build/netlist/ring_timebase.spice $(COMPARE)
 	tclsh tests/all.tcl
 
 check: test fit views

@@ -255,3 +255,49 @@ Before the block was drawn, its topology as the study chose it (three stages, th
      - None in this release. The reviewer's stack with the sources at the rails and the switches next to the inverter cut the difference to 0.035 LSB, but it runs at 1.30 GHz at the same VCTRL, and it puts the switch next to the inverter, the order that the plan's trial found to follow VDD (41 % against 9 %). The tot bench must start its gates from a long park (the operating point) as well as after short ones.
      - The tot testbench starts its long gate and its sweep from the operating point and three of its four check gates after about 0.75 ns of park, and holds row tot_checks at tt, ss and ff (``doc/tot.md``). The ss, 1.08 V, -20 C point and a park of 1 us are not run, so the shift that B3 saw is not measured.
      - open
+
+Review of the sizing tool's plan
+--------------------------------
+
+The plan's sections on the tool (fit, delay models, null, search, noise, inputs and budgets), its step rule and its CI budget were reviewed after the block was signed off on rows 1, 2, 3 and 5, by one reviewer with only the requirements and the plan, with ngspice runs on a stand-in ring of the block's sizes (schematic stages, replica bias, no counter). The rows keep the review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status
+   * - 15
+     - The search screened supply change and reach with the starved-ring form f = Id/(N ln2 Ctot VDD). Its 1/VDD factor falls 20 % over 1.08 to 1.32 V while the sources' current rises at most 7 %, so it predicts about -14 % for every grid point where the block measures +7.43 %, and a reach ratio of 5.0 at 80 C against 1.37.
+     - high
+     - The model screens frequency and current and sets the null's first bracket. Reach and supply change are screened in ngspice on schematic stages, then verified on extracted stage cells.
+     - The model study prints the record's starved ring in every CI run (``doc/model_study.md``, section "Starved ring of the block's record"): on the committed run the short-channel model gives -17.80 % over the supply range against +6.71 % on the study's extracted stages, and reach ratios of 5.437 and 8.881 against 1.378 and 1.469. The search's screening does not exist yet (pending row illtoc:size:record).
+     - open
+   * - 16
+     - At ff, 1.32 V, -20 C and VCTRL 1.2 V the ring runs near 3 GHz, and halving a 10 ps step moves it 0.23 %, against the step rule's 0.1 %.
+     - high
+     - Levels where the ring runs above about 2 GHz keep 5 ps, and a bench's other levels take 10 ps only where the comparison at its slowest and fastest point holds.
+     - The step comparison of the frequency testbenches (``doc/ci_time.md``, section "Step of the frequency testbenches"): the level at 1.2 V keeps 5 ps (-0.236 % at 10 ps at ff, 1.32 V, -20 C). The model comparison's plain rings, up to 8.4 GHz, run at 2 ps and check it at half and twice the step in every CI run (``doc/model_study.md``).
+     - closed
+   * - 17
+     - The sizing line of the CI budget did not hold its verification: three candidates with two corrections each on the block deck take about 24 minutes on 2 cores, against 5.
+     - high
+     - The null and measure decks leave out counter bits 1 to 4, and the budget is the worst case in simulated ns.
+     - The sizing search does not exist yet (pending rows illtoc:size:record and illtoc:size:temperature_null).
+     - open
+   * - 18
+     - A comparison of the 31-period jitter from 200 periods can't catch a factor of 2: its spread is about 25 %.
+     - medium
+     - The second simulation of the accumulated jitter runs long enough for at least 50 independent 31-period windows, with its tolerance set from its measured spread.
+     - The noise part does not exist yet (pending row illtoc:noise:accumulated).
+     - open
+   * - 19
+     - A stalled ring at VCTRL 0.3 V and -20 C prints ``Error: measure ... out of interval``, which would abort the null sweep.
+     - medium
+     - Named measures may fail, and a stall comes back as a typed result with a bound.
+     - The ngspice part's typed stall is tested in CI (``tests/ngspice.test``, ngspice-ring-stalled at VCTRL 0.3 V and -20 C). The null part, which must report the drift at both ends when it refuses a candidate, does not exist yet (pending row illtoc:size:temperature_null).
+     - open

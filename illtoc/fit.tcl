@@ -1083,7 +1083,7 @@ proc ::illtoc::fit::flatten {fit} {
 proc ::illtoc::fit::file_text {fit run} {
     set flat [flatten $fit]
     set lines [list "# Device fit at mos_[dict get $fit corner]" "# Written by illtoc/fit.tcl, $run. Do not edit." \
-        "# Units: V, m2/Vs, m/s, 1/V, m, F/m2, F per m of width; errors are relative."]
+        "# Units: V, m2/Vs, m/s, 1/V, m (dw in um), F/m2, F per m of width; errors are relative."]
     foreach {key infinite} [keys] {
         set value [dict get $flat $key]
         if {$key eq "corner"} {

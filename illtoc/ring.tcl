@@ -263,6 +263,59 @@ proc ::illtoc::ring::deck {sizing point} {
     return "[join $lines \n]\n"
 }
 
+# Deck of a plain CMOS ring for the model comparison
+#
+# point holds corner, vdd, temp, stages, wn, a and length (m), and the
+# run's step, stop and window start (s). Every device is one finger with
+# the kit's default diffusions, as the fit's devices are. The ring starts
+# from alternate levels, so only stage 0 starts inconsistent.
+proc ::illtoc::ring::plain_deck {point} {
+    variable corners
+    foreach key {corner vdd temp stages wn a length step stop from} {
+        if {![dict exists $point $key]} {
+            fail "the plain ring point has no $key"
+        }
+        if {$key ne "corner" && ![string is double -strict [dict get $point $key]]} {
+            fail "$key '[dict get $point $key]' of the plain ring is not a number"
+        }
+    }
+    dict with point {}
+    if {![dict exists $corners $corner]} {
+        fail "corner '$corner' is not one of [dict keys $corners]"
+    }
+    if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
+        fail "'$stages' is not an odd stage count of 3 or more"
+    }
+    if {$from >= $stop} {
+        fail "the window opens at $from s, after the run stops at $stop s"
+    }
+    set nsize [format {w=%su l=%su ng=1} [::illtoc::record::um $wn] [::illtoc::record::um $length]]
+    set psize [format {w=%su l=%su ng=1} [::illtoc::record::um [expr {$a * $wn}]] [::illtoc::record::um $length]]
+
+    set lines [list "plain ring, N $stages, Wn [::illtoc::record::um $wn] um, a $a, $corner $vdd V $temp C"]
+    lappend lines ".lib cornerMOSlv.lib [dict get $corners $corner]"
+    lappend lines ".temp $temp"
+    lappend lines "vdd VDD 0 $vdd"
+
+    # Ring and its start
+    set starts {}
+    for {set k 0} {$k < $stages} {incr k} {
+        set input R[expr {($k + $stages - 1) % $stages}]
+        lappend lines "xn$k R$k $input 0 0 sg13_lv_nmos $nsize"
+        lappend lines "xp$k R$k $input VDD VDD sg13_lv_pmos $psize"
+        lappend starts "v(R$k)=[expr {$k % 2 == 0 ? 0 : $vdd}]"
+    }
+    lappend lines ".ic [join $starts { }]"
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "tran $step $stop 0 $step"
+    lappend lines [::illtoc::ngspice::edge_lines ring R0 [expr {$vdd / 2.0}] $from $stop]
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
 # Names a deck prints, for the driver's expect list
 proc ::illtoc::ring::names {point} {
     set names [::illtoc::ngspice::edge_names ring]

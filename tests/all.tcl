@@ -31,6 +31,21 @@ if {[llength $files] == 0} {
     exit 1
 }
 
+# Run only the files named on the command line, if any
+if {[llength $argv] > 0} {
+    set chosen {}
+    foreach name $argv {
+        set path [file join $here $name]
+        if {$path ni $files} {
+            puts "tests: no test file $name in $here"
+            exit 1
+        }
+        lappend chosen $path
+    }
+    set files $chosen
+}
+set ran {}
+
 # Have tcltest name each test as it starts, besides the failures
 set ::env(TCLTEST_OPTIONS) {-verbose {body start}}
 
@@ -45,6 +60,7 @@ foreach file $files {
     while {[gets $channel line] >= 0} {
         append output $line \n
         if {[regexp {^---- (\S+) start$} $line -> test]} {
+            lappend ran $test
             puts "tests: $name: $test"
         } else {
             puts $line
@@ -82,7 +98,7 @@ foreach test $failures {
 }
 set stale {}
 foreach test $misses {
-    if {$test ni $failures} {
+    if {([llength $argv] == 0 || $test in $ran) && $test ni $failures} {
         lappend stale $test
     }
 }

@@ -14,7 +14,7 @@ The first block is `ring_timebase`, a current-starved single-ended ring gated by
 | `ring_stage_wide_low` | one ring stage at the stage study's starting point, with its switches and PMOS source in fingers, parked low | `tests/cases/record_wide.tcl` |
 | `tspc_toggle` | the counter's bit 0, a TSPC toggle flop with a keeper (`doc/tspc_toggle.md`) | fixed sizes |
 
-The other records are fixed test inputs in `tests/cases/` that hold sizes only. The sizing tool that will write records from a specification is not built yet. Its first part, the fit of the kit's devices at every corner that all its predictions will start from, runs in every build (`doc/fit.md`), and `signoff/pending` lists the rest with every other open item.
+The other records are fixed test inputs in `tests/cases/` that hold sizes only. The sizing tool that will write records from a specification is not built yet. Its first parts run in every build: the fit of the kit's devices at every corner that all its predictions start from (`doc/fit.md`), and the three delay models of the reference thesis held against ngspice on plain rings of 3 to 9 stages (`doc/model_study.md`). `signoff/pending` lists the rest with every other open item.
 
 ## Commands
 
@@ -22,11 +22,12 @@ Run everything from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | fits the kit's devices at every corner (`build/fit/`), and builds every netlist and layout from source into `build/` |
+| `make` | fits the kit's devices at every corner (`build/fit/`), compares the delay models with ngspice (`build/compare/`), and builds every netlist and layout from source into `build/` |
 | `make fit` | the device fit alone: DC sweeps and capacitances of sg13_lv_nmos and sg13_lv_pmos in ngspice at the five corners, and the fitted parameters of the three delay models (`doc/fit.md`) |
-| `make check` | runs the tool's tests, the device fit and every view, then `signoff run` on each configuration in `signoff/` |
+| `make compare` | the fit, then 36 plain rings in ngspice against the square law, the minimum-inverter model and the short-channel model, written to `build/compare/model_study.md` (`doc/model_study.md`) |
+| `make check` | runs the device fit, the model comparison and the tool's tests, which hold the short-channel model to the specification's mark, builds every view, then runs `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` does what CI does on a fresh machine: it installs the Debian packages it needs (tcllib, make), makes `$HOME/.xschem`, runs `make check`, prints `signoff/pending` and ends with a line `N passed, N failed`.
+`.ci/run` does what CI does on a fresh machine: it installs the Debian packages it needs (tcllib, make), makes `$HOME/.xschem`, runs `make check`, prints `signoff/pending`, the cores it had and the minutes it took, and ends with a line `N passed, N failed`.
 
 The machine must provide Magic, xschem, ngspice, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) and the `signoff` command. The Makefile sets `PDK=ihp-sg13g2` for every tool it calls.
 
@@ -54,7 +55,7 @@ The block has two supply pins, VDD for the gate driver, the tap buffer and the c
 
 | Folder | Contents |
 |---|---|
-| `illtoc/` | the Tcl package (record reader, netlist tools, ngspice driver and job pool, the starved ring deck, the device fit) |
+| `illtoc/` | the Tcl package (record reader, netlist tools, ngspice driver and job pool, the ring decks, the device fit, the delay models and their comparison) |
 | `sizing/` | the block's sizing record, written by `study/record.tcl` |
 | `study/` | the topology study's scripts, attempts and results |
 | `bin/` | the `illtoc` command |
@@ -63,7 +64,7 @@ The block has two supply pins, VDD for the gate driver, the tap buffer and the c
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, the locked tables and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) |
-| `doc/` | design review, topology study, the block, reach and current, CI time, layout notes, tspc_toggle |
+| `doc/` | design review, topology study, device fit, model study, the block, reach and current, CI time, layout notes, tspc_toggle |
 
 ## Topology study
 
