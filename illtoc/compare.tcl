@@ -494,6 +494,17 @@ proc ::illtoc::compare::report {rows checks starved run} {
         lappend lines "$line | $inside of $count | $close of $count |"
     }
 
+    # Attempts
+    lappend lines "" "## Attempts" ""
+    set missed 0
+    foreach row $rows {
+        if {[dict get $row corner] eq $bound && [lindex [standing $row] 0] ne "within"} {
+            incr missed
+        }
+    }
+    set why [expr {$missed == 0 ? "because every $bound point of this run lies within the mark" : "and $missed $bound points of this run lie past the mark"}]
+    lappend lines "The forms above are the first attempt. They were set before the 36 points were first run, when a single scratch run of the tt ring of 3 stages at Wn 1 um had been seen (6.47 GHz). No mend has been tried, $why. A point past the mark is listed in \`signoff/pending\` with its figure. The section \"Stage delay against N\" below shows what a miss at N 3 is made of."
+
     # Every point
     foreach corner $corners {
         lappend lines "" "## $corner" ""
