@@ -274,7 +274,7 @@ The plan's sections on the tool (fit, delay models, null, search, noise, inputs 
    * - 15
      - The search screened supply change and reach with the starved-ring form f = Id/(N ln2 Ctot VDD). Its 1/VDD factor falls 20 % over 1.08 to 1.32 V while the sources' current rises at most 7 %, so it predicts about -14 % for every grid point where the block measures +7.43 %, and a reach ratio of 5.0 at 80 C against 1.37.
      - high
-     - The model screens frequency and current and sets the null's first bracket. Reach and supply change are screened in ngspice on schematic stages, then verified on extracted stage cells.
+     - The plan now has the model screen only frequency and current and set the null's first bracket. Reach and supply change are to be screened in ngspice on schematic stages and then verified on extracted stage cells.
      - The model study prints the record's starved ring in every CI run (``doc/model_study.md``, section "Starved ring of the block's record"): on the run of commit b74d8ea the short-channel model gives -17.80 % over the supply range against +6.71 % on the study's extracted stages, and reach ratios of 5.437 and 8.881 against 1.378 and 1.469. The search's screening does not exist yet (pending row illtoc:size:record).
      - open
    * - 16
