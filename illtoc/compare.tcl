@@ -300,6 +300,19 @@ proc ::illtoc::compare::percent {value} {
     return [format %+.2f [expr {100.0 * $value}]]
 }
 
+# Spread of frequencies over a reference, (max - min) / reference
+proc ::illtoc::compare::spread {values reference} {
+    if {[llength $values] < 2} {
+        fail "a spread needs two frequencies or more, not [llength $values]"
+    }
+    foreach value [concat $values [list $reference]] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "frequency '$value' is not a positive number"
+        }
+    }
+    return [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $reference}]
+}
+
 # Input capacitance (F) of the tap buffer's sg13g2_inv_1, from the kit's
 # cell netlist and the fit's gate capacitances
 proc ::illtoc::compare::tap_load {fit} {
@@ -359,7 +372,7 @@ proc ::illtoc::compare::starved {fits record measured} {
         foreach volts $supplies {
             lappend values [::illtoc::delay::starved $model [dict get $fits tt] $record $vctrl $volts $loads]
         }
-        set change [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $f27}]
+        set change [spread $values $f27]
         set signed [expr {([lindex $values end] - [lindex $values 0]) / $f27}]
         set entry [dict create f $f27 change $change signed $signed]
         if {$model eq "short"} {

@@ -91,7 +91,8 @@ proc ::illtoc::delay::law {model} {
 
 # Capacitance (F) of one node: the next stage's inverter gates, the
 # driving inverter's drains with its gate-drain capacitance twice, any
-# other devices on the node ({model width length} each, drain only), and
+# other devices on the node ({model width length} each, their drain
+# junction and gate-drain capacitance), and
 # a load. Widths and lengths in m.
 proc ::illtoc::delay::node {fit stage {others {}} {load 0.0}} {
     variable nmos

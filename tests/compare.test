@@ -120,6 +120,16 @@ test compare-extremes-both-orders {the slowest and fastest ring are picked in ei
     }
 } -result {{ss-n9-w1 ff-n3-w5} {ss-n9-w1 ff-n3-w5}}
 
+test compare-spread-both-orders {the supply change takes the greatest and least frequency in any order} -body {
+    list [::illtoc::compare::spread {1.0e9 1.3e9 1.1e9} 1.2e9] [::illtoc::compare::spread {1.3e9 1.0e9 1.1e9} 1.2e9] \
+        [::illtoc::compare::spread {1.1e9 1.0e9 1.3e9} 1.2e9]
+} -result {0.25 0.25 0.25}
+
+test compare-spread-refusals {a spread of one frequency, or of a garbled or zero one, is refused} -body {
+    list [lindex [refusal {::illtoc::compare::spread {1e9} 1e9}] 1] [lindex [refusal {::illtoc::compare::spread {1e9 1x9} 1e9}] 1] \
+        [lindex [refusal {::illtoc::compare::spread {1e9 0} 1e9}] 1]
+} -match glob -result {{*two frequencies or more*} {*'1x9' is not a positive number*} {*'0' is not a positive number*}}
+
 # Results file round trip and its refusals
 set rows [lmap each [::illtoc::compare::points] {
     dict merge $each [dict create state oscillating hz 2e9 models [dict create square 1.9e9 minimum 3.8e9 short 2.1e9]]
