@@ -1,6 +1,43 @@
 # CI time
 
-CI must end within 60 minutes on a machine with 2 cores. The times below are from `.ci/run` on a fresh clone of commit 37c59bf with an empty HOME, pinned to two cores (`taskset -c 0,1`), on a machine where other simulations ran on the other six cores. It printed `344 passed, 0 failed` and ended after 45.0 minutes. The steps are timed by the files each one wrote in the clone's `build/`.
+CI must end within 60 minutes. Its budget is held on 4 cores (`taskset -c 0-3`), where a run must stay within 50 minutes, so that a busier or smaller machine still ends in time. Until commit 9a052ce the budget was held on 2 cores, and the section "Runs on 2 cores" keeps those runs.
+
+## Run on 4 cores
+
+`.ci/run` on a fresh clone of commit bbe1634, with an empty HOME and pinned to cores 0 to 3 while nothing else ran on the machine, printed `4 cores, 25.8 minutes` and `410 passed, 0 failed`. ring_timebase ended SIGNOFF OPEN with only its pending jitter row open, and diff_ring SIGNOFF OPEN as pending. The steps are timed by the files each one wrote in the clone's `build/`.
+
+| Step | Minutes | Notes |
+|---|---|---|
+| install, and the netlists that the tests read | 0.1 | |
+| device fit (`make fit`) | 0.9 | 15 sweep decks on the job pool, then the fits of the five corners |
+| model comparison (`make compare`) | 0.1 | 36 plain rings and four step checks on the job pool |
+| tests (`make test`) | 4.3 | one core; benches.test runs 85 ngspice runs on stand-in cells |
+| views | 0.1 | |
+| signoff diff_ring | 0.0 | nothing drawn yet |
+| signoff ring_timebase: lock, DRC, LVS, PEX of 10 cells | 0.3 | |
+| signoff ring_timebase: spec | 19.8 | table below |
+| signoff ring_timebase: faults stage_open, source_shrunk and drop_ln2 | 0.5 | |
+| total | 25.8 | |
+
+The plan gave the model comparison and the fault drop_ln2 1.3 minutes on 4 cores. They took about 0.2 minutes: 7 s for the comparison, a few seconds for its tests (two ngspice runs of one plain ring among them), and a few seconds for the fault, which runs `tests/delay.test` in a patched copy of the project.
+
+signoff runs one bench per core. The core seconds below are the time from each run's deck to its last file in the run folders of that sign-off run.
+
+| Bench | Runs | Core seconds |
+|---|---|---|
+| tune (27 points and reach_high_ss) | 28 | 1868 |
+| tot (tt, ss, ff) | 3 | 1746 |
+| freq (40 mismatch samples) | 40 | 330 |
+| hold (ss and ff at 80 C) | 2 | 223 |
+| tempco | 1 | 165 |
+| power | 1 | 126 |
+| supply | 1 | 120 |
+| tspc, tspc_hold | 5 | 81 |
+| spec step | | 4659, or 19.4 minutes on 4 cores |
+
+## Runs on 2 cores
+
+The times below are from `.ci/run` on a fresh clone of commit 37c59bf with an empty HOME, pinned to two cores (`taskset -c 0,1`), on a machine where other simulations ran on the other six cores. It printed `344 passed, 0 failed` and ended after 45.0 minutes. The steps are timed by the files each one wrote in the clone's `build/`.
 
 | Step | Minutes | Notes |
 |---|---|---|
@@ -137,4 +174,4 @@ The six tune runs of the first set took 626 core seconds at 5 ps and 383 at 10 p
 
 ## Budget for the benches to come
 
-About 9.5 to 15 minutes remain below 60, and 4.5 to 10 below 55, after the runs on commits 37c59bf and b8f61e4. The jitter bench (1 run, a trim and 200 periods after 12 ns of settling, about 400 to 600 core seconds, 3.3 to 5 minutes on 2 cores) fits below 60 minutes, but on a run as slow as the second it would pass 55, so it must bring an economy of its own. The plan's line for the fit and the model comparison (2 minutes) is replaced by the measured fit, 1.2 minutes, and the model comparison (issue 17) is still to come, with the sizing search (3 minutes planned, worst case), the fault drop_ln2 (0.5) and the differential ring (7.3). With jitter those planned lines add up to about 14.8 minutes, besides the model comparison, so the sizing and the differential ring will need economies of their own. One is at hand: the tune search windows opened at 10 ns instead of 12 ns saved about 2.1 minutes at 5 ps, which the 10 ps step scales to about 1.4 minutes (an estimate, not run), at the cost of a settling error of up to 0.15 % at ss and -20 C (`doc/reach.md`).
+The run on 4 cores on commit bbe1634 leaves 24 minutes below 50, and about 20 if a run is as much slower as the second 2-core run was than the first (about 15 %). The plan's lines still to come on 4 cores are the jitter bench on the extracted block (2 minutes), the sizing search at its worst case (1.5), the differential ring's rows, gated start and latch check on its schematic (2) and its fresh sizing (1.7), the threshold comparator (1.5), the fine stage (7.5) and the differential ring drawn (3), 19.2 minutes in all. They fit below 50 minutes, with about 5 minutes to spare, and less with the spread from run to run, so the fine stage must bring an economy of its own if its measured line exceeds its plan. One economy is at hand: the tune search windows opened at 10 ns instead of 12 ns saved about 2.1 minutes of 2 cores at 5 ps, which the 10 ps step scales to about 1.4 minutes on 2 cores, or 0.7 on 4 (an estimate, not run), at the cost of a settling error of up to 0.15 % at ss and -20 C (`doc/reach.md`).
