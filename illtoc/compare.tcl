@@ -170,10 +170,10 @@ proc ::illtoc::compare::job {folder point step} {
 }
 
 # Run every point on the job pool, then the slowest and fastest again at
-# half the step. Returns the rows and the step check, a list of {name hz
-# half}. fits is a dict from corner to a read fit. A run that ngspice did
-# not finish, or a step that moves a frequency past its limit, stops the
-# comparison.
+# half and twice the step. Returns the rows and the step check, a list of
+# {name hz half double}. fits is a dict from corner to a read fit. A run
+# that ngspice did not finish, or a half step that moves a frequency past
+# its limit, stops the comparison.
 proc ::illtoc::compare::run {folder fits} {
     variable step
     variable step_limit
@@ -354,7 +354,6 @@ proc ::illtoc::compare::tap_load {fit} {
 proc ::illtoc::compare::starved {fits record measured} {
     variable supplies
     variable vdd
-    variable temp
     variable reach_vdd
     variable reach_vctrl
     foreach corner {tt ss} {
