@@ -29,9 +29,9 @@ The subcircuit's port order is VDD VDDA VSS VCTRL GATE RESET_B Q0 Q1 Q2 Q3 Q4. V
 | bit 0 | `tspc_toggle` | clocked on rising edges of CK, see `doc/tspc_toggle.md` |
 | bits 1 to 4 | `sg13g2_dfrbp_1` | each clocked by the previous bit's complement output, D tied to its own Q_N |
 
-RESET_B clears all five bits and the hold flop. When GATE rises, EN rises through the stop gate at once, the parked edge at stage 0 starts the ring, and the first rising edge of R0 reaches the counter about 0.6 to 0.8 ns later. The stop is retimed. The hold flop samples GATE on each falling edge of R2, about one stage delay before R0 rises, and while it holds a one, EN stays high. When GATE falls, the ring therefore runs on until the first falling edge of R2 after it, and EN falls about 0.2 to 0.4 ns after the rising edge of CK that follows (0.23 ns on the schematic and about 0.3 ns on the extracted block at ss, 1.08 V, 80 C), while R0 is high or falling. A stop that cuts a rising edge of R0 short would leave R0 part way up, and the tap buffer would then pass a runt to bit 0, which at ss, 1.08 V, 80 C settled 3 ns after the stop on the earlier block that GATE stopped directly (design review B2). The code counts the rising edges of R0 up to the stop, so a gate that ends between two sampling edges leaves one count more than the edges inside it, and the transitions lie about one period and a stage delay before their edges. Read the code at least 3.5 ns after GATE falls. The stop comes up to about one and a half periods after GATE, and the carry through bits 1 to 4 takes up to about 0.8 ns more at ss. Hold RESET_B low for at least 2 ns. Bit 0 needs about 0.75 ns of reset at ss, 1.08 V, 80 C, and after 0.5 ns it still held a one (scratch runs of the extracted block on the benches of this release, outside CI). The hold flop and R2's inverter cost current: at tt, trimmed to 1 GHz, the block drew 261.3 uA, 148.7 uA of it from VDD, against 227.8 uA and 121.6 uA before the retime (`signoff sim signoff/ring_timebase.toml power --corner tt` on the working tree of the retimed block).
+RESET_B clears all five bits and the hold flop. When GATE rises, EN rises through the stop gate at once, the parked edge at stage 0 starts the ring, and the first rising edge of R0 reaches the counter about 0.65 to 1.0 ns later at tt, ss and ff (the first edge in the results of `doc/tot.md`). The stop is retimed. The hold flop samples GATE on each falling edge of R2, about one stage delay before R0 rises, and while it holds a one, EN stays high. When GATE falls, the ring therefore runs on until the first falling edge of R2 after it, and EN falls after the rising edge of CK that follows. At ss, 1.08 V, 80 C, EN falls about 0.3 ns after that edge on the extracted block (0.23 ns on the schematic), while R0 falls. At the faster corners it falls sooner, while R0 is still rising after the tap has switched. A stop that cuts a rising edge of R0 short would leave R0 part way up, and the tap buffer would then pass a runt to bit 0, which at ss, 1.08 V, 80 C settled 3 ns after the stop on the earlier block that GATE stopped directly (design review B2). The code counts the rising edges of R0 up to the stop, so a gate that ends between two sampling edges leaves one count more than the edges inside it, and the transitions lie about one period and a stage delay before their edges. Read the code of a gate of 2 to 30 ns at least 3.5 ns after GATE falls. The stop comes up to about one and a half periods after GATE, and the carry through bits 1 to 4 takes up to about 0.8 ns more at ss. Hold RESET_B low for at least 2 ns. Bit 0 needs about 0.75 ns of reset at ss, 1.08 V, 80 C, and after 0.5 ns it still held a one (scratch runs of the extracted block on the benches of this release, outside CI). The hold flop and R2's inverter cost current: at tt, trimmed to 1 GHz, the block drew 261.3 uA, 148.7 uA of it from VDD, against 227.8 uA and 121.6 uA before the retime (`signoff sim signoff/ring_timebase.toml power --corner tt` on the working tree of the retimed block).
 
-The hold flop samples GATE on the falling edges of R(N-1), which the block takes from the ring's return wire, and the schematic writer names its inverter's output R(N-1)_B. The plan retimed the stop to the tap's next falling edge with a static latch. That was not built, because at ss, 1.08 V, 80 C a rising edge of R0 is already under way about 0.41 ns before it reaches CK (the stop latency of the block without retiming, `doc/tot.md`), and a stop at the falling edge of CK, half a period before the next rising edge, plus the latch and gate delays, lands inside that window. A flop clocked by CK was tried first (scratch runs at ss, outside CI). With `sg13g2_or2_1` as the stop gate it gave codes one too high and codes that settled late on the schematic, and with `sg13g2_or2_2` EN still crossed VDD/2 0.65 ns after CK rose on the extracted block, inside the window. Sampling one stage earlier, on R(N-1), puts the stop in the first half of the period at every corner.
+The hold flop samples GATE on the falling edges of R(N-1), which the block takes from the ring's return wire, and the schematic writer names its inverter's output R(N-1)_B. The plan retimed the stop to the tap's next falling edge with a static latch. That was not built, because at ss, 1.08 V, 80 C a rising edge of R0 is already under way about 0.41 ns before it reaches CK (the stop latency of the block without retiming, `doc/tot.md`), and a stop at the falling edge of CK, half a period before the next rising edge, plus the latch and gate delays, lands inside that window. A flop clocked by CK was tried first (scratch runs at ss, outside CI). With `sg13g2_or2_1` as the stop gate it gave codes one too high and codes that settled late on the schematic, and with `sg13g2_or2_2` EN still crossed VDD/2 0.65 ns after CK rose on the extracted block, inside the window. Sampling one stage earlier, on R(N-1), puts the stop in the first half of the period, and the tot testbench finds no stop error at tt, ss or ff (`doc/tot.md`).
 
 ## Views
 

@@ -77,7 +77,7 @@ At ss the last gate of the bisection of the change to code 5, 4474.47 ps at the 
 - The park before a gate moves its edges (design review B3). The check gates after about 0.75 ns of park only show that a shift stays under 0.3 LSB at the transitions they straddle (to codes 4 and 31 on this block), and no gate runs after a park of 1 us. The -20 C points, where B3 saw the largest shift (0.52 LSB at ss, 1.08 V), are not locked corners and are not run.
 - The sweep crosses the changes to codes 4 and 5 only. The carries into bits 3 and 4 (codes 8 and 16) are checked while the ring runs, by the long gate's toggle windows, but no gate stops on them.
 - The toggle windows count a later bit's toggle in the window after the earlier bit's falling crossing. A counter whose bits switched together within one time step would be miscounted, which a ripple counter does not do.
-- A gate shorter than the first sampling edge, about 0.5 to 0.9 ns at the pin, stops the ring at once, as the block without the hold flop did, and can cut an edge of R0 short. Such gates lie outside the range of 2 to 30 ns and are not run.
+- A gate that ends before the hold flop's first sampling edge (the first falling edge of R2, between the first and second counted edges) stops the ring at once and can cut an edge of R0 short. A gate that ends on that edge can leave a code more than one count high, which settles later than 3.5 ns after GATE falls. Codes are valid for gates of 2 to 30 ns, and the testbench runs no shorter gate.
 - The hold flop samples GATE asynchronously. A GATE that falls inside its setup and hold window leaves the flop to resolve, and the bisection to 0.49 ps found no code error there at any corner, but a flop that resolved more slowly than the points that the bisection reached would not be seen.
 
 ## Tests
